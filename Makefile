@@ -1,0 +1,37 @@
+# almgyr
+SIGNOFF ?= signoff
+CONFIG := signoff/almgyr.toml
+PYTHON ?= python3
+CORNERS := tt ss_cold ff_hot
+MAIN_BENCHES := ac tran thd noise wake pd stab startup
+
+-include mk/logic.mk
+
+.PHONY: all typical test unit signoff vdta-bench clean
+
+all: typical
+
+# main benches at the typical corner, then the results table
+typical: cosim
+	@for bench in $(MAIN_BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+	@cat build/signoff/almgyr.sim.*/spec/table.md
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: cosim unit logic signoff
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# vdta block bench at every corner
+vdta-bench:
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) vdta --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""Whole-filter benches with trim search"""
+
+import argparse
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import measure  # noqa: E402
+
+CODES = range(8)
+START_CODE = 4
+PASSBAND_RUNNING_DB = -30.0
+NGSPICE_TIMEOUT_S = {"search": 600, "tran": 1800, "thd": 1800, "noise": 600}
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"ladder: missing {' '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def circuit(env, code, source, options):
+    """Bench around the top level: supplies, sequencer levels, generator and ADC load."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vddd = float(env["SIGNOFF_VDDD"])
+    bits = [(code >> k) & 1 for k in range(3)]
+    lines = [
+        f"* almgyr filter bench, code {code}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/cells/gyrator.spice",
+        f".include {ROOT}/cells/almgyr.spice",
+        f".options {options}",
+        f"Vdd vdd 0 {vdd}",
+        f"Vddd vddd 0 {vddd}",
+        "",
+        "* sequencer outputs at run, through the drive resistance of a logic cell",
+    ]
+    levels = {"bias_en": 1, "bias_en_n": 0, "hold": 0, "hold_n": 1}
+    for k, bit in enumerate(bits):
+        levels[f"t{k}"] = bit
+        levels[f"t{k}n"] = 1 - bit
+    for name, level in levels.items():
+        lines.append(f"Vl_{name} l_{name} 0 {level * vddd}")
+        lines.append(f"Rl_{name} l_{name} {name} 2k")
+    lines += [
+        "",
+        "* generator at mid-rail with its 50 ohm",
+        *source(vdd),
+        "Rg g in 50",
+        "",
+        "X1 vdd vddd 0 in out bias_en bias_en_n hold hold_n t0 t1 t2 t0n t1n t2n almgyr",
+        "XCadc out 0 cap_cmim w=36.46u l=36.46u",
+    ]
+    return lines
+
+
+def ac_source(vdd):
+    return [f"Vg g 0 dc {vdd / 2} ac 1"]
+
+
+def run_ngspice(deck_lines, name, timeout):
+    directory = os.environ["SIGNOFF_DIR"]
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
+        for library in OSDI:
+            handle.write(f"osdi {os.path.join(kit, library)}\n")
+    deck = os.path.join(directory, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(deck_lines) + "\n.end\n")
+    log = os.path.join(directory, f"{name}.log")
+    print(f"ladder: running {name}", flush=True)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SystemExit(f"ladder: {name} timed out after {timeout} s")
+    text = open(log).read()
+    if result.returncode != 0 or "simulation interrupted" in text.lower():
+        raise SystemExit(f"ladder: {name} failed, see {log}")
+    return directory
+
+
+def check_running(freq, gain):
+    """Fail when the operating point left the bias off, which shows as a dead passband."""
+    passband = float(gain[0])
+    if passband < PASSBAND_RUNNING_DB:
+        raise SystemExit(f"ladder: passband gain {passband:.1f} dB, the bias did not start")
+
+
+def measure_code(env, options, code):
+    """One AC run of the whole filter at a trim code."""
+    directory = env["SIGNOFF_DIR"]
+    lines = circuit(env, code, ac_source, options)
+    lines += [
+        ".control",
+        "ac dec 40 1e5 4e7",
+        f"wrdata ac_code{code}.txt vdb(out)",
+        ".endc",
+    ]
+    run_ngspice(lines, f"ac_code{code}", NGSPICE_TIMEOUT_S["search"])
+    freq, (gain,) = measure.read_wrdata(os.path.join(directory, f"ac_code{code}.txt"), 1)
+    check_running(freq, gain)
+    try:
+        cutoff = measure.f3db(freq, gain)
+        print(f"ladder: code {code} cutoff {cutoff / 1e6:.3f} MHz", flush=True)
+    except measure.MeasureError as error:
+        print(f"ladder: code {code} has no cutoff ({error})", flush=True)
+        cutoff = None
+    return cutoff, (freq, gain)
+
+
+def search(env, options):
+    """Walk the trim codes from code 4 toward the target cutoff and return the closest one.
+
+    The cutoff rises with the code, so the walk stops at the first code past the target.
+    A code without a cutoff, or a cutoff that does not rise, makes the search measure every code.
+    """
+    cutoffs, responses = {}, {}
+
+    def visit(code):
+        if code not in cutoffs:
+            cutoffs[code], responses[code] = measure_code(env, options, code)
+        return cutoffs[code]
+
+    code = START_CODE
+    first = visit(code)
+    if first is not None:
+        step = 1 if first < measure.TARGET_FC_HZ else -1
+        previous = first
+        while 0 <= code + step <= max(CODES):
+            now = visit(code + step)
+            if now is None or (now - previous) * step <= 0:
+                break
+            code += step
+            previous = now
+            if (now - measure.TARGET_FC_HZ) * step >= 0:
+                break
+    ordered = [cutoffs[c] for c in sorted(cutoffs)]
+    monotonic = all(a is not None and b is not None and b > a for a, b in zip(ordered, ordered[1:]))
+    if first is None or not monotonic:
+        print("ladder: cutoff is not monotonic in code, measuring every code", flush=True)
+        for code in CODES:
+            visit(code)
+    code = measure.best_code(cutoffs)
+    return code, cutoffs, responses
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def bench_ac(env, options):
+    code, cutoffs, responses = search(env, options)
+    freq, gain = responses[code]
+    fc = cutoffs[code]
+    report("f3db_mhz", fc / 1e6, 5)
+    report("dev_db", measure.deviation_db(freq, gain, fc))
+    report("atten20_db", measure.attenuation_db(freq, gain))
+    print(f"code = {code}")
+
+
+def bench_tran(env, options):
+    code, _, _ = search(env, options)
+
+    # two tones of 100 mVpp each at the matched pin
+    def source(vdd):
+        return [f"Vg1 g1 0 sin({vdd / 2} 0.1 1e6)", "Vg2 g g1 sin(0 0.1 20e6)"]
+
+    lines = circuit(env, code, source, options)
+    lines += [".save v(out)", ".control", "tran 0.5n 4u 0 0.5n", "wrdata tran.txt v(out)", ".endc"]
+    directory = run_ngspice(lines, "tran", NGSPICE_TIMEOUT_S["tran"])
+    time, (out,) = measure.read_wrdata(os.path.join(directory, "tran.txt"), 1)
+    report("reject_db", measure.rejection_db(time, out, 1e6, 20e6, periods=2))
+    print(f"code = {code}")
+
+
+def bench_thd(env, options):
+    code, _, _ = search(env, options)
+
+    # 200 mVpp at the matched pin
+    def source(vdd):
+        return [f"Vg g 0 sin({vdd / 2} 0.2 1e6)"]
+
+    lines = circuit(env, code, source, options)
+    lines += [
+        ".save v(out) i(Vdd) i(Vddd)",
+        ".control",
+        "tran 1n 6u 0 1n",
+        "let power = -(v(vdd)*i(Vdd) + v(vddd)*i(Vddd))",
+        "wrdata thd.txt v(out) power",
+        ".endc",
+    ]
+    directory = run_ngspice(lines, "thd", NGSPICE_TIMEOUT_S["thd"])
+    time, (out, power) = measure.read_wrdata(os.path.join(directory, "thd.txt"), 2)
+    report("thd_dbc", measure.thd_dbc(time, out, 1e6, periods=4))
+    report("p_mw", measure.mean_power(time, power, 1e-6, 4) * 1e3)
+    print(f"code = {code}")
+
+
+def bench_noise(env, options):
+    code, _, _ = search(env, options)
+    lines = circuit(env, code, ac_source, options)
+    lines += [
+        ".control",
+        "noise v(out) Vg dec 20 1e4 1e7",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        ".endc",
+    ]
+    directory = run_ngspice(lines, "noise", NGSPICE_TIMEOUT_S["noise"])
+    freq, (density,) = measure.read_wrdata(os.path.join(directory, "noise.txt"), 1)
+    report("vn_uvrms", measure.integrated_noise(freq, density) * 1e6)
+    print(f"code = {code}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["ac", "tran", "thd", "noise"])
+    # Gmin stepping cannot find the running state of the bias loop, so the operating point goes from source
+    # stepping to a transient one. rshunt ties the nodes of the vdta stages that a termination leaves off.
+    parser.add_argument("--options", default="gminsteps=0 rshunt=1e12")
+    arguments = parser.parse_args()
+    env = environment()
+    bench = {"ac": bench_ac, "tran": bench_tran, "thd": bench_thd, "noise": bench_noise}[arguments.bench]
+    try:
+        bench(env, arguments.options)
+    except measure.MeasureError as error:
+        raise SystemExit(f"ladder: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,80 @@
+* almgyr receive filter
+.subckt almgyr vdd vddd vss in out bias_en bias_en_n hold hold_n t0 t1 t2 t0n t1n t2n
+
+* level shifters from the sequencer
+Xls_en vddd vdd vss bias_en bias_en_n en en_n lshift
+Xls_hold vddd vdd vss hold hold_n h hn lshift
+Xls_t0 vddd vdd vss t0 t0n tv0 tv0n lshift
+Xls_t1 vddd vdd vss t1 t1n tv1 tv1n lshift
+Xls_t2 vddd vdd vss t2 t2n tv2 tv2n lshift
+
+* bias and references
+Xbias vdd vss en en_n tv0 tv1 tv2 tv0n tv1n tv2n ib_g1 ib_g2 ib_g3 ib_s ib_l ib_c ib_ref ib_out bias
+Xref vdd vss en en_n ib_ref vmid vret vret refbuf
+Xterm in vret vss term50
+
+* source termination, driven from the pin
+Xmir_s vdd vss ib_s bn_s biasmir
+Xvdta_s vdd vss in n1 n1 vdd vdd vmid bn_s ib_s vss vdd vdta
+
+* vret cancellation
+* Two stage-1 vdtas with z tied to n hold vc at (vret + vmid)/2 and load only gates, so vmid carries no signal current.
+* vdta_c then removes the half of v(vret) that reaches the pin.
+Xmir_c vdd vss ib_c bn_c biasmir
+Xvdta_m1 vdd vss vret vc vc vdd vdd vmid bn_c ib_c vss vdd vdta
+Xvdta_m2 vdd vss vmid vc vc vdd vdd vmid bn_c ib_c vss vdd vdta
+Xvdta_c vdd vss vmid vc n1 vdd vdd vmid bn_c ib_c vss vdd vdta
+
+* ladder
+Xg1 vdd vss n1 n3 c1 vmid ib_g1 gyrator
+Xg2 vdd vss n3 n5 c2 vmid ib_g2 gyrator
+Xg3 vdd vss n5 n6 c3 vmid ib_g3 gyrator
+XC1 n1 vss cap_cmim w=22.56u l=22.56u ; 0.82 pF less 53 fF of vdta terminals, switch and wire
+XC3 n3 vss cap_cmim w=44.85u l=44.85u ; 3.07 pF less 45 fF
+XC5 n5 vss cap_cmim w=38.29u l=38.29u ; 2.25 pF less 45 fF
+XCg1 c1 vss cap_cmim w=38.32u l=38.32u ; 2.25 pF less 41 fF, 225 uH at 100 uS
+XCg2 c2 vss cap_cmim w=44.88u l=44.88u ; 3.07 pF less 41 fF, 307 uH
+XCg3 c3 vss cap_cmim w=22.74u l=22.74u ; 0.82 pF less 41 fF, 82 uH
+
+* load termination
+Xmir_l vdd vss ib_l bn_l biasmir
+Xvdta_l vdd vss vmid n6 n6 vdd vdd vmid bn_l ib_l vss vdd vdta
+
+* precharge switches
+Xh_n1 vdd vss n1 vret h hn holdsw
+Xh_n3 vdd vss n3 vret h hn holdsw
+Xh_n5 vdd vss n5 vret h hn holdsw
+Xh_n6 vdd vss n6 vret h hn holdsw
+Xh_c1 vdd vss c1 vret h hn holdsw
+Xh_c2 vdd vss c2 vret h hn holdsw
+Xh_c3 vdd vss c3 vret h hn holdsw
+
+* output
+Xout vdd vss n6 out ib_out outbuf
+
+* wire loads
+XCw_in in vss cparasitic c=20f
+XCw_n1 n1 vss cparasitic c=15f
+XCw_n3 n3 vss cparasitic c=20f
+XCw_n5 n5 vss cparasitic c=20f
+XCw_n6 n6 vss cparasitic c=15f
+XCw_c1 c1 vss cparasitic c=10f
+XCw_c2 c2 vss cparasitic c=10f
+XCw_c3 c3 vss cparasitic c=10f
+XCw_vmid vmid vss cparasitic c=40f
+XCw_vret vret vss cparasitic c=40f
+XCw_vc vc vss cparasitic c=5f
+XCw_out out vss cparasitic c=20f
+XCw_en en vss cparasitic c=10f
+XCw_en_n en_n vss cparasitic c=10f
+XCw_h h vss cparasitic c=20f
+XCw_hn hn vss cparasitic c=20f
+XCw_ib_g1 ib_g1 vss cparasitic c=10f
+XCw_ib_g2 ib_g2 vss cparasitic c=10f
+XCw_ib_g3 ib_g3 vss cparasitic c=10f
+XCw_ib_s ib_s vss cparasitic c=10f
+XCw_ib_l ib_l vss cparasitic c=10f
+XCw_ib_c ib_c vss cparasitic c=10f
+XCw_ib_ref ib_ref vss cparasitic c=10f
+XCw_ib_out ib_out vss cparasitic c=10f
+.ends almgyr

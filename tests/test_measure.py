@@ -1,0 +1,205 @@
+"""Tests of the filter measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def ideal(fc, gain_db=-12.0, points=400):
+    freq = np.logspace(5, math.log10(40e6), points)
+    return freq, measure.butterworth_db(freq, fc) + gain_db
+
+
+# cutoff
+def test_f3db_of_ideal_response():
+    freq, gain = ideal(10e6)
+    assert measure.f3db(freq, gain) == pytest.approx(10e6, rel=2e-3)
+
+
+def test_f3db_tells_half_the_cutoff():
+    freq, gain = ideal(5e6)
+    assert measure.f3db(freq, gain) == pytest.approx(5e6, rel=2e-3)
+
+
+def test_f3db_fails_without_crossing():
+    freq = np.logspace(5, 7, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.f3db(freq, np.zeros_like(freq))
+
+
+# deviation
+def test_deviation_of_ideal_is_zero():
+    freq, gain = ideal(10e6)
+    assert measure.deviation_db(freq, gain, 10e6) < 1e-3
+
+
+def test_deviation_sees_a_peak():
+    freq, gain = ideal(10e6)
+    bump = 1.5 * np.exp(-((np.log10(freq) - math.log10(5e6)) / 0.05) ** 2)
+    assert measure.deviation_db(freq, gain + bump, 10e6) == pytest.approx(1.5, abs=0.05)
+
+
+def test_deviation_sees_a_dip_as_positive():
+    freq, gain = ideal(10e6)
+    dip = -0.8 * np.exp(-((np.log10(freq) - math.log10(3e6)) / 0.05) ** 2)
+    assert measure.deviation_db(freq, gain + dip, 10e6) == pytest.approx(0.8, abs=0.05)
+
+
+def test_deviation_against_wrong_cutoff():
+    freq, gain = ideal(10e6)
+    assert measure.deviation_db(freq, gain, 5e6) > 10
+
+
+# attenuation
+def test_attenuation_of_ideal_at_20mhz():
+    freq, gain = ideal(10e6)
+    assert measure.attenuation_db(freq, gain) == pytest.approx(10 * math.log10(1 + 2 ** 12), abs=0.05)
+
+
+def test_attenuation_sign_of_a_rising_response():
+    freq = np.logspace(5, math.log10(40e6), 100)
+    assert measure.attenuation_db(freq, 20 * np.log10(freq / 1e5)) < 0
+
+
+# best code
+def test_best_code_both_orders():
+    assert measure.best_code({0: 8.0e6, 1: 9.9e6, 2: 10.4e6}) == 1
+    assert measure.best_code({2: 8.0e6, 1: 10.4e6, 0: 9.9e6}) == 0
+
+
+def test_best_code_skips_a_failed_code():
+    assert measure.best_code({3: None, 4: 10.6e6, 5: 11.5e6}) == 4
+
+
+def test_best_code_fails_when_empty():
+    with pytest.raises(measure.MeasureError):
+        measure.best_code({})
+
+
+# spectra
+def sine_record(amplitudes, fundamental, cycles=4, points_per_cycle=400):
+    time = np.linspace(0, cycles / fundamental, cycles * points_per_cycle + 1)
+    value = 1.65 + sum(a * np.sin(2 * math.pi * (k + 1) * fundamental * time + 0.3 * k)
+                       for k, a in enumerate(amplitudes))
+    return time, value
+
+
+def test_thd_of_known_third_harmonic():
+    time, value = sine_record([0.05, 0.0, 0.0005], 1e6)
+    assert measure.thd_dbc(time, value, 1e6, periods=2) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_thd_of_second_and_fifth():
+    time, value = sine_record([0.1, 0.002, 0, 0, 0.002], 1e6)
+    expected = 20 * math.log10(math.sqrt(2) * 0.002 / 0.1)
+    assert measure.thd_dbc(time, value, 1e6, periods=3) == pytest.approx(expected, abs=0.1)
+
+
+def test_tone_amplitude_is_peak():
+    time, value = sine_record([0.025], 1e6)
+    assert measure.tone_amplitudes(time, value, 1e6, [1e6], periods=2)[0] == pytest.approx(0.025, rel=1e-3)
+
+
+def test_rejection_both_ways():
+    time = np.linspace(0, 2e-6, 40001)
+    value = 0.05 * np.sin(2 * math.pi * 1e6 * time) + 0.0005 * np.sin(2 * math.pi * 20e6 * time)
+    assert measure.rejection_db(time, value, 1e6, 20e6, periods=1) == pytest.approx(40.0, abs=0.1)
+    swapped = 0.0005 * np.sin(2 * math.pi * 1e6 * time) + 0.05 * np.sin(2 * math.pi * 20e6 * time)
+    assert measure.rejection_db(time, swapped, 1e6, 20e6, periods=1) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_tone_off_the_grid_fails():
+    time, value = sine_record([0.05], 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(time, value, 1e6, [1.5e6], periods=1)
+
+
+def test_window_longer_than_record_fails():
+    time, value = sine_record([0.05], 1e6, cycles=2)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_dbc(time, value, 1e6, periods=3)
+
+
+# power and noise
+def test_mean_power_over_whole_periods():
+    time = np.linspace(0, 3e-6, 30001)
+    power = 6e-3 + 2e-3 * np.sin(2 * math.pi * 1e6 * time)
+    assert measure.mean_power(time, power, 1e-6, 2) == pytest.approx(6e-3, rel=1e-3)
+
+
+def test_integrated_white_noise():
+    freq = np.logspace(3, 8, 200)
+    density = np.full_like(freq, 100e-9)
+    assert measure.integrated_noise(freq, density) == pytest.approx(100e-9 * math.sqrt(10e6 - 10e3), rel=1e-3)
+
+
+def test_noise_band_not_covered_fails():
+    freq = np.logspace(5, 8, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(freq, np.ones_like(freq))
+
+
+# wake-up
+def wake_record(release, settle, ready):
+    time = np.linspace(0, 3e-6, 3001)
+    enable = np.where(time > 0.2e-6, 1.2, 0.0)
+    hold = np.where(time > release, 0.0, 1.2)
+    ready_wave = np.where(time > ready, 1.2, 0.0)
+    output = 2.6 + 0.005 * ((time > 0.2e-6) & (time < settle))
+    return time, enable, hold, ready_wave, output
+
+
+def test_wake_from_late_output():
+    time, enable, hold, ready, output = wake_record(0.9e-6, 1.3e-6, 1.4e-6)
+    result = measure.wake_times(time, enable, hold, ready, output, 0.6, 1e-3, 2.5e-6)
+    assert result["t_release_us"] == pytest.approx(0.7, abs=2e-3)
+    assert result["t_ready_us"] == pytest.approx(1.2, abs=2e-3)
+    assert result["t_wake_us"] == pytest.approx(1.1, abs=2e-3)
+
+
+def test_wake_from_late_release():
+    time, enable, hold, ready, output = wake_record(1.6e-6, 0.5e-6, 1.8e-6)
+    result = measure.wake_times(time, enable, hold, ready, output, 0.6, 1e-3, 2.5e-6)
+    assert result["t_wake_us"] == pytest.approx(1.4, abs=2e-3)
+
+
+def test_wake_fails_when_hold_never_opens():
+    time, enable, hold, ready, output = wake_record(5e-6, 0.5e-6, 1.0e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_times(time, enable, hold, ready, output, 0.6, 1e-3, 2.5e-6)
+
+
+def test_settle_fails_when_still_moving():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, 1.0 + 0.1 * time / 1e-6, 1e-3, 0.0, 0.8e-6)
+
+
+# files
+def test_read_wrdata_case():
+    freq, (gain,) = measure.read_wrdata(os.path.join(CASES, "wrdata_two_columns.txt"), 1)
+    assert freq.tolist() == [1e5, 1e6, 1e7]
+    assert gain.tolist() == [-12.0, -12.1, -15.0]
+
+
+def test_read_wrdata_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"), 1)
+
+
+def test_read_wrdata_missing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "no_such_file.txt"), 1)
+
+
+def test_read_wrdata_empty_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "wrdata_empty.txt"), 1)
