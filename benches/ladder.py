@@ -12,6 +12,9 @@ import measure  # noqa: E402
 
 CODES = range(8)
 START_CODE = 4
+RAMP_S = 100e-9
+POWER_UP_S = 1.5e-6
+NODESET = "powerup.nodeset"
 PASSBAND_RUNNING_DB = -30.0
 NGSPICE_TIMEOUT_S = {"search": 600, "tran": 1800, "thd": 1800, "noise": 600}
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -25,7 +28,11 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def circuit(env, code, source, options):
+def level(value, ramp):
+    return f"pwl(0 0 {RAMP_S} {value})" if ramp and value else f"{value}"
+
+
+def circuit(env, code, source, options, ramp=False):
     """Bench around the top level: supplies, sequencer levels, generator and ADC load."""
     vdd = float(env["SIGNOFF_VDD"])
     vddd = float(env["SIGNOFF_VDDD"])
@@ -37,8 +44,12 @@ def circuit(env, code, source, options):
         f".include {ROOT}/cells/gyrator.spice",
         f".include {ROOT}/cells/almgyr.spice",
         f".options {options}",
-        f"Vdd vdd 0 {vdd}",
-        f"Vddd vddd 0 {vddd}",
+    ]
+    if not ramp:
+        lines.append(f".include {os.path.join(env['SIGNOFF_DIR'], NODESET)}")
+    lines += [
+        f"Vdd vdd 0 {level(vdd, ramp)}",
+        f"Vddd vddd 0 {level(vddd, ramp)}",
         "",
         "* sequencer outputs at run, through the drive resistance of a logic cell",
     ]
@@ -46,8 +57,8 @@ def circuit(env, code, source, options):
     for k, bit in enumerate(bits):
         levels[f"t{k}"] = bit
         levels[f"t{k}n"] = 1 - bit
-    for name, level in levels.items():
-        lines.append(f"Vl_{name} l_{name} 0 {level * vddd}")
+    for name, bit in levels.items():
+        lines.append(f"Vl_{name} l_{name} 0 {level(bit * vddd, ramp)}")
         lines.append(f"Rl_{name} l_{name} {name} 2k")
     lines += [
         "",
@@ -63,6 +74,32 @@ def circuit(env, code, source, options):
 
 def ac_source(vdd):
     return [f"Vg g 0 dc {vdd / 2} ac 1"]
+
+
+def idle_source(vdd):
+    return [f"Vg g 0 {level(vdd / 2, True)}"]
+
+
+def power_up(env, options):
+    """Ramp the supplies from zero and keep the running state as the nodeset of every later run.
+
+    The operating point alone can land in the off state of the bias loop or fail to converge at
+    ss_cold, so every analysis starts its Newton iteration from a real power-up instead.
+    """
+    directory = env["SIGNOFF_DIR"]
+    lines = circuit(env, START_CODE, idle_source, options, ramp=True)
+    lines += [".control", f"tran 5n {POWER_UP_S} 0 5n uic", "wrnodev powerup.ic", ".endc"]
+    run_ngspice(lines, "powerup", NGSPICE_TIMEOUT_S["search"])
+    try:
+        with open(os.path.join(directory, "powerup.ic")) as handle:
+            states = [line for line in handle if line.startswith(".ic ")]
+    except OSError as error:
+        raise SystemExit(f"ladder: power-up left no node voltages ({error})")
+    if len(states) < 50:
+        raise SystemExit("ladder: power-up wrote too few node voltages")
+    with open(os.path.join(directory, NODESET), "w") as handle:
+        handle.write("* running state after power-up\n")
+        handle.writelines(".nodeset " + line[4:] for line in states)
 
 
 def run_ngspice(deck_lines, name, timeout):
@@ -130,6 +167,7 @@ def search(env, options):
             cutoffs[code], responses[code] = measure_code(env, options, code)
         return cutoffs[code]
 
+    power_up(env, options)
     code = START_CODE
     first = visit(code)
     if first is not None:
@@ -194,12 +232,12 @@ def bench_thd(env, options):
         ".save v(out) i(Vdd) i(Vddd)",
         ".control",
         "tran 1n 6u 0 1n",
-        "let power = -(v(vdd)*i(Vdd) + v(vddd)*i(Vddd))",
-        "wrdata thd.txt v(out) power",
+        "wrdata thd.txt v(out) i(Vdd) i(Vddd)",
         ".endc",
     ]
     directory = run_ngspice(lines, "thd", NGSPICE_TIMEOUT_S["thd"])
-    time, (out, power) = measure.read_wrdata(os.path.join(directory, "thd.txt"), 2)
+    time, (out, supply, logic) = measure.read_wrdata(os.path.join(directory, "thd.txt"), 3)
+    power = -(float(env["SIGNOFF_VDD"]) * supply + float(env["SIGNOFF_VDDD"]) * logic)
     report("thd_dbc", measure.thd_dbc(time, out, 1e6, periods=4))
     report("p_mw", measure.mean_power(time, power, 1e-6, 4) * 1e3)
     print(f"code = {code}")
@@ -224,9 +262,8 @@ def bench_noise(env, options):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["ac", "tran", "thd", "noise"])
-    # Gmin stepping cannot find the running state of the bias loop, so the operating point goes from source
-    # stepping to a transient one. rshunt ties the nodes of the vdta stages that a termination leaves off.
-    parser.add_argument("--options", default="gminsteps=0 rshunt=1e12")
+    # rshunt ties the nodes of the vdta stages that a termination leaves off.
+    parser.add_argument("--options", default="rshunt=1e12")
     arguments = parser.parse_args()
     env = environment()
     bench = {"ac": bench_ac, "tran": bench_tran, "thd": bench_thd, "noise": bench_noise}[arguments.bench]

@@ -6,6 +6,10 @@
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
+* The sequencer's operating point fails at ss_cold, where its latches float, unless every node has a shunt.
+* 1 Tohm to ground adds about 1 nA to the supplies in all.
+.options rshunt=1e12
+
 * enable low, clock stopped low after three edges
 * The trim register has no reset and loads on every edge, so three edges set code 4 before the clock stops.
 Vclk l_clk 0 pwl(0 0 20n 0 22n {vddd} 40n {vddd} 42n 0 60n 0 62n {vddd} 80n {vddd} 82n 0

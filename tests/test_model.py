@@ -1,0 +1,207 @@
+"""Tests of the real-number model and its bench measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+import model  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+# lossless ladder at 100 uS with the ideal capacitors and no parasitics
+IDEAL = {
+    "GM1": 100e-6, "GM2": 100e-6, "GM_T": 100e-6,
+    "TAU1": 0.0, "TAU2": 0.0, "TAU_T": 0.0, "TAU_OUT": 0.0,
+    "GO_Z": 0.0, "GO_X": 0.0, "GO_T": 0.0,
+    "C_Z": 0.0, "C_X": 0.0, "C_P": 0.0, "C_ZT": 0.0, "C_NT": 0.0, "C_IN_OUT": 0.0,
+    "C_N1": 0.82e-12, "C_C1": 2.25e-12, "C_N3": 3.07e-12, "C_C2": 3.07e-12, "C_N5": 2.25e-12, "C_C3": 0.82e-12,
+    "C_N6": 0.0, "STEP": 0.1e-9,
+}
+
+
+def raised_cosine(time, start=10e-9, width=4e-9):
+    inside = (time >= start) & (time <= start + width)
+    return np.where(inside, 0.5 * (1 - np.cos(2 * math.pi * (time - start) / width)), 0.0)
+
+
+def first_order(time, stimulus, fc, fine=20):
+    """Exact response of a one-pole low pass, integrated on a step `fine` times shorter."""
+    step = (time[1] - time[0]) / fine
+    grid = time[0] + step * np.arange((time.size - 1) * fine + 1)
+    drive = np.interp(grid, time, stimulus)
+    decay = math.exp(-2 * math.pi * fc * step)
+    output = np.zeros_like(grid)
+    for k in range(1, grid.size):
+        output[k] = decay * output[k - 1] + (1 - decay) * 0.5 * (drive[k] + drive[k - 1])
+    return output[::fine]
+
+
+@pytest.fixture(scope="module")
+def ideal_run(tmp_path_factory):
+    directory = str(tmp_path_factory.mktemp("model"))
+    print("\nrunning the ideal ladder in Icarus")
+    record = model.run_model(IDEAL, directory, "ideal", mode="pulse", stop_us=3, every=5, width_ns=4, amplitude=1)
+    return model.read_record(record)
+
+
+# ideal ladder
+def test_ideal_ladder_cutoff(ideal_run):
+    time, vg, _, _, out = ideal_run
+    gain = model.pulse_response(time, vg, out)
+    fc = measure.f3db(model.RESPONSE_HZ, gain)
+    print(f"ideal cutoff {fc / 1e6:.4f} MHz")
+    assert fc == pytest.approx(10e6, rel=0.01)
+
+
+def test_ideal_ladder_attenuation(ideal_run):
+    time, vg, _, _, out = ideal_run
+    gain = model.pulse_response(time, vg, out)
+    attenuation = measure.attenuation_db(model.RESPONSE_HZ, gain)
+    print(f"ideal attenuation at 20 MHz {attenuation:.2f} dB")
+    assert attenuation == pytest.approx(10 * math.log10(1 + 2 ** 12), abs=0.3)
+
+
+def test_ideal_ladder_shape(ideal_run):
+    time, vg, _, _, out = ideal_run
+    gain = model.pulse_response(time, vg, out)
+    fc = measure.f3db(model.RESPONSE_HZ, gain)
+    assert measure.deviation_db(model.RESPONSE_HZ, gain, fc) < 0.05
+
+
+def test_ideal_passband_gain_to_n6(ideal_run):
+    time, vg, _, n6, _ = ideal_run
+    gain = model.pulse_response(time, vg, n6)
+    print(f"ideal gain to n6 at 100 kHz {10 ** (gain[0] / 20):.4f}")
+    assert 10 ** (gain[0] / 20) == pytest.approx(0.25, rel=1e-3)
+
+
+# idle state
+def test_idle_holds_every_state_at_zero(tmp_path):
+    print("\nrunning two idle and wake cycles")
+    record = model.run_model(IDEAL, str(tmp_path), "idle", mode="sine", stop_us=3.0, idle_us=0.5, active_us=1.0,
+                             frequency=2e6, amplitude=0.2, every=2)
+    time, _, en, n6, out = model.read_record(record)
+    idle = en == 0
+    assert idle.any() and (~idle).any()
+    assert np.all(out[idle] == 0) and np.all(n6[idle] == 0)
+    awake = (time > 1.2e-6) & (time < 1.5e-6)
+    assert np.abs(out[awake]).max() > 0.02
+
+
+# pulse response measurement
+def test_pulse_response_of_a_known_echo():
+    time = np.arange(6000) * 0.5e-9
+    stimulus = raised_cosine(time)
+    response = 0.25 * (stimulus + np.roll(stimulus, 10))
+    gain = model.pulse_response(time, stimulus, response)
+    expected = 20 * np.log10(0.25 * np.abs(2 * np.cos(math.pi * model.RESPONSE_HZ * 5e-9)))
+    assert np.max(np.abs(gain - expected)) < 1e-6
+
+
+def test_pulse_response_of_a_first_order_low_pass():
+    time = np.arange(6000) * 0.5e-9
+    stimulus = raised_cosine(time)
+    response = first_order(time, stimulus, 10e6)
+    gain = model.pulse_response(time, stimulus, response)
+    expected = -10 * np.log10(1 + (model.RESPONSE_HZ / 10e6) ** 2)
+    assert np.max(np.abs(gain - expected)) < 0.02
+    low = gain - gain[0]
+    crossing = model.RESPONSE_HZ[np.argmin(np.abs(low + 3.0103))]
+    assert crossing == pytest.approx(10e6, rel=0.02)
+
+
+def test_pulse_response_sees_a_factor_of_two():
+    time = np.arange(6000) * 0.5e-9
+    stimulus = raised_cosine(time)
+    single = model.pulse_response(time, stimulus, first_order(time, stimulus, 10e6))
+    double = model.pulse_response(time, stimulus, 2 * first_order(time, stimulus, 10e6))
+    assert np.allclose(double - single, 20 * math.log10(2), atol=1e-9)
+
+
+def test_pulse_response_needs_the_response_at_rest():
+    time = np.arange(6000) * 0.5e-9
+    stimulus = raised_cosine(time)
+    with pytest.raises(measure.MeasureError):
+        model.pulse_response(time, stimulus, first_order(time, stimulus, 10e6) + 1e-3)
+
+
+def test_pulse_response_of_nothing_fails():
+    time = np.arange(6000) * 0.5e-9
+    with pytest.raises(measure.MeasureError):
+        model.pulse_response(time, raised_cosine(time), np.zeros_like(time))
+
+
+# agreement figure
+def test_error_catches_a_factor_of_two_both_ways():
+    assert model.error_pct(20e6, 10e6) == pytest.approx(100.0)
+    assert model.error_pct(10e6, 20e6) == pytest.approx(50.0)
+    assert model.error_pct(20e6, 10e6) > model.AGREEMENT_PCT
+    assert model.error_pct(10.2e6, 10e6) == pytest.approx(2.0)
+
+
+def test_error_of_a_missing_cutoff_fails():
+    with pytest.raises(measure.MeasureError):
+        model.error_pct(10e6, 0.0)
+
+
+# model records
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.read_record(str(tmp_path / "no_such_record.txt"))
+
+
+def test_garbled_record_fails():
+    with pytest.raises(measure.MeasureError):
+        model.read_record(os.path.join(CASES, "model_record_garbled.txt"))
+
+
+def test_record_with_nan_fails(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text("".join(f"{k}e-10 0 1 {'nan' if k == 5 else 0} 0\n" for k in range(1, 12)))
+    with pytest.raises(measure.MeasureError):
+        model.read_record(str(path))
+
+
+def test_empty_record_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(measure.MeasureError):
+        model.read_record(str(path))
+
+
+def test_failed_model_run_fails(tmp_path):
+    broken = dict(IDEAL, C_N1=0.0, C_Z=0.0, C_ZT=0.0, C_NT=0.0)
+    with pytest.raises(model.ModelError):
+        model.run_model(broken, str(tmp_path), "broken", mode="pulse", stop_us=0.1)
+
+
+# parameters and netlist
+def test_parameters_round_trip(tmp_path):
+    path = str(tmp_path / "parameters.txt")
+    model.write_parameters(path, IDEAL, ["test parameters"])
+    assert model.read_parameters(path) == pytest.approx(IDEAL)
+
+
+def test_garbled_parameters_fail(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text("GM1 1e-4\nGM2 lots\n")
+    with pytest.raises(model.ModelError):
+        model.read_parameters(str(path))
+
+
+def test_netlist_with_swapped_gyrators_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("* test top\n.subckt almgyr vdd vss in out\n"
+                   "Xg1 vdd vss n1 n3 c1 vmid ib_g1 gyrator\n"
+                   "Xg2 vdd vss n5 n6 c2 vmid ib_g2 gyrator\n"
+                   "Xg3 vdd vss n3 n5 c3 vmid ib_g3 gyrator\n.ends almgyr\n")
+    gyrator = tmp_path / "gyrator.spice"
+    gyrator.write_text("* test gyrator\n.subckt gyrator vdd vss a b c vr ib\n.ends gyrator\n")
+    with pytest.raises(model.ModelError):
+        model.ladder_netlist(str(top), str(gyrator))
