@@ -6,8 +6,9 @@ CORNERS := tt ss_cold ff_hot
 MAIN_BENCHES := ac tran thd noise wake pd stab startup
 
 -include mk/logic.mk
+-include mk/model.mk
 
-.PHONY: all typical test unit signoff vdta-bench clean
+.PHONY: all typical test unit signoff vdta-bench sweep clean
 
 all: typical
 
@@ -22,7 +23,7 @@ typical: cosim
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: cosim unit logic signoff
+test: cosim flow unit logic signoff
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
@@ -31,6 +32,12 @@ signoff:
 vdta-bench:
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) vdta --corner $$corner || exit 1; \
+	done
+
+# cutoff at all eight trim codes at every corner
+sweep:
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) sweep --corner $$corner || exit 1; \
 	done
 
 clean:

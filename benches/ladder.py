@@ -205,6 +205,19 @@ def bench_ac(env, options):
     print(f"code = {code}")
 
 
+def bench_sweep(env, options):
+    """Cutoff at every trim code, for the trim table of the datasheet."""
+    power_up(env, options)
+    cutoffs = {}
+    for code in CODES:
+        cutoffs[code], _ = measure_code(env, options, code)
+    for code in CODES:
+        if cutoffs[code] is None:
+            raise SystemExit(f"ladder: code {code} gave no cutoff")
+        report(f"f3db_code{code}_mhz", cutoffs[code] / 1e6, 5)
+    print(f"code = {measure.best_code(cutoffs)}")
+
+
 def bench_tran(env, options):
     code, _, _ = search(env, options)
 
@@ -261,12 +274,13 @@ def bench_noise(env, options):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["ac", "tran", "thd", "noise"])
+    parser.add_argument("bench", choices=["ac", "tran", "thd", "noise", "sweep"])
     # rshunt ties the nodes of the vdta stages that a termination leaves off.
     parser.add_argument("--options", default="rshunt=1e12")
     arguments = parser.parse_args()
     env = environment()
-    bench = {"ac": bench_ac, "tran": bench_tran, "thd": bench_thd, "noise": bench_noise}[arguments.bench]
+    benches = {"ac": bench_ac, "tran": bench_tran, "thd": bench_thd, "noise": bench_noise, "sweep": bench_sweep}
+    bench = benches[arguments.bench]
     try:
         bench(env, arguments.options)
     except measure.MeasureError as error:

@@ -6,10 +6,10 @@ import math
 import os
 import re
 import subprocess
+import struct
 import sys
 import time
 import zlib
-import struct
 
 import numpy as np
 
@@ -201,6 +201,15 @@ VDTA_RUNS = {
 VDTA_TERMINALS = ("p", "n", "z", "xp", "xn")
 
 
+def block_traces():
+    """Vectors that the block runs write, each once."""
+    traces = []
+    for run, (_, driven) in VDTA_RUNS.items():
+        traces += [f"i(V{terminal}_{run})" for terminal in dict.fromkeys([driven, "z", "xp"])]
+    traces += ["i(Vin_f)", "v(out_f)"] + [f"i(Vnode_{node})" for node in NODES]
+    return traces
+
+
 def block_deck(env, currents, passives):
     """Every small-signal block run in one AC analysis, each block in its own copy."""
     vm = float(env["SIGNOFF_VDD"]) / 2
@@ -208,7 +217,6 @@ def block_deck(env, currents, passives):
     # The unbiased second stage of a termination leaves nodes that only junction leakage defines,
     # and at ss_cold every operating-point method fails on them. A 100 Tohm shunt on every node fixes that.
     lines.append(".options rshunt=1e14")
-    traces = []
     for run, (configuration, driven) in VDTA_RUNS.items():
         ib = currents[configuration]
         lines += ["", f"* vdta, {configuration}, {driven} driven",
@@ -223,7 +231,6 @@ def block_deck(env, currents, passives):
             stage2 = "0 vdd"
         nodes = " ".join(f"{terminal}_{run}" for terminal in VDTA_TERMINALS)
         lines.append(f"X_{run} vdd 0 {nodes} r_{run} bn_{run} bp_{run} {stage2} vdta")
-        traces += [f"i(V{driven}_{run})", f"i(Vz_{run})", f"i(Vxp_{run})"]
 
     lines += ["", "* output follower into the ADC load",
               f"Ib_f ib_f 0 {currents['follower']:.6e}",
@@ -231,17 +238,15 @@ def block_deck(env, currents, passives):
               "X_f vdd 0 in_f out_f ib_f outbuf",
               ADC_LOAD,
               "XCw_f out_f 0 cparasitic c=20f"]
-    traces += ["i(Vin_f)", "v(out_f)"]
 
     lines += ["", "* ladder node passives, hold switches open", f"Vret_p vret_p 0 {vm}"]
     for node in NODES:
         lines.append(f"Vnode_{node} {node} 0 dc {vm} ac 1")
         lines += passives[node]
-        traces.append(f"i(Vnode_{node})")
 
-    lines += ["", ".control", f"ac dec 1 {LOW_HZ:g} {PHASE_HZ:g}", "wrdata model_blocks.txt " + " ".join(traces),
-              ".endc"]
-    return lines, traces
+    lines += ["", ".control", f"ac dec 1 {LOW_HZ:g} {PHASE_HZ:g}",
+              "wrdata model_blocks.txt " + " ".join(block_traces()), ".endc"]
+    return lines
 
 
 def read_complex(path, count):
@@ -263,17 +268,17 @@ def read_complex(path, count):
 
 
 def lag(response, freq):
-    """Time constant of the one pole whose phase matches the response at PHASE_HZ, against LOW_HZ."""
+    """Excess phase in degrees at PHASE_HZ, and the time constant of the one pole that matches it."""
     low, high = int(np.argmin(abs(freq - LOW_HZ))), int(np.argmin(abs(freq - PHASE_HZ)))
-    phase = float(np.angle(response[low] / response[high]))
+    phase = -float(np.angle(response[high] * np.sign(response[low].real)))
     if not -0.2 < phase < 0.5:
         raise ModelError(f"excess phase of {math.degrees(phase):.1f} deg at {PHASE_HZ / 1e6:g} MHz")
-    return max(phase, 0.0), max(math.tan(phase), 0.0) / (2 * math.pi * freq[high])
+    return math.degrees(phase), max(math.tan(phase), 0.0) / (2 * math.pi * freq[high])
 
 
-def block_parameters(freq, traces, values):
+def block_parameters(freq, values):
     """Model parameters from the block responses, each with its sign checked."""
-    trace = dict(zip(traces, values))
+    vectors = dict(zip(block_traces(), values))
     low, high = int(np.argmin(abs(freq - LOW_HZ))), int(np.argmin(abs(freq - PHASE_HZ)))
     omega = 2 * math.pi * freq[high]
     parameters, notes = {}, {}
@@ -284,15 +289,15 @@ def block_parameters(freq, traces, values):
         return float(value)
 
     def admittance(run, terminal):
-        return -trace[f"i(V{terminal}_{run})"]
+        return -vectors[f"i(V{terminal}_{run})"]
 
     # gyrator vdta
-    gm1 = trace["i(Vz_gp)"]
-    gm2 = trace["i(Vxp_gz)"]
+    gm1 = vectors["i(Vz_gp)"]
+    gm2 = vectors["i(Vxp_gz)"]
     parameters["GM1"] = positive("gm1", gm1[low].real)
     parameters["GM2"] = positive("gm2", gm2[low].real)
-    notes["gm1_phase_deg"], parameters["TAU1"] = (math.degrees(lag(gm1, freq)[0]), lag(gm1, freq)[1])
-    notes["gm2_phase_deg"], parameters["TAU2"] = (math.degrees(lag(gm2, freq)[0]), lag(gm2, freq)[1])
+    notes["gm1_phase_deg"], parameters["TAU1"] = lag(gm1, freq)
+    notes["gm2_phase_deg"], parameters["TAU2"] = lag(gm2, freq)
     parameters["GO_Z"] = positive("go_z", admittance("gz", "z")[low].real)
     parameters["GO_X"] = positive("go_x", admittance("gx", "xp")[low].real)
     parameters["C_Z"] = positive("c_z", admittance("gz", "z")[high].imag / omega)
@@ -302,25 +307,26 @@ def block_parameters(freq, traces, values):
     parameters["C_P"] = (c_p + c_n) / 2
 
     # termination vdta
-    gmt = trace["i(Vz_tp)"]
+    gmt = vectors["i(Vz_tp)"]
     parameters["GM_T"] = positive("gm_t", gmt[low].real)
-    notes["gmt_phase_deg"], parameters["TAU_T"] = (math.degrees(lag(gmt, freq)[0]), lag(gmt, freq)[1])
+    notes["gmt_phase_deg"], parameters["TAU_T"] = lag(gmt, freq)
     parameters["GO_T"] = positive("go_t", admittance("tz", "z")[low].real)
     parameters["C_ZT"] = positive("c_zt", admittance("tz", "z")[high].imag / omega)
     parameters["C_NT"] = positive("c_nt", admittance("tn", "n")[high].imag / omega)
 
     # output follower
-    gain = trace["v(out_f)"]
+    gain = vectors["v(out_f)"]
     droop = abs(gain[low]) / abs(gain[high])
     if not 0.999 < droop < 2.0:
         raise ModelError(f"follower response at {PHASE_HZ / 1e6:g} MHz is {1 / droop:.3f} of its low-frequency value")
     parameters["TAU_OUT"] = math.sqrt(max(droop ** 2 - 1, 0.0)) / omega
-    parameters["C_IN_OUT"] = positive("c_in_out", -trace["i(Vin_f)"][high].imag / omega)
+    parameters["C_IN_OUT"] = positive("c_in_out", -vectors["i(Vin_f)"][high].imag / omega)
     notes["follower_gain"] = abs(gain[low])
 
     # ladder node passives
     for node in NODES:
-        parameters[PASSIVE_PARAMETER[node]] = positive(f"passives on {node}", -trace[f"i(Vnode_{node})"][high].imag / omega)
+        capacitance = -vectors[f"i(Vnode_{node})"][high].imag / omega
+        parameters[PASSIVE_PARAMETER[node]] = positive(f"passives on {node}", capacitance)
     return parameters, notes
 
 
@@ -329,10 +335,9 @@ def block_runs(env, code):
     passives, bias_nodes = ladder_netlist(os.path.join(ROOT, "cells", "almgyr.spice"),
                                           os.path.join(ROOT, "cells", "gyrator.spice"))
     currents = bias_currents(env, code, bias_nodes)
-    lines, traces = block_deck(env, currents, passives)
-    ladder.run_ngspice(lines, "model_blocks", NGSPICE_TIMEOUT_S)
-    freq, values = read_complex(os.path.join(env["SIGNOFF_DIR"], "model_blocks.txt"), len(traces))
-    parameters, notes = block_parameters(freq, traces, values)
+    ladder.run_ngspice(block_deck(env, currents, passives), "model_blocks", NGSPICE_TIMEOUT_S)
+    freq, values = read_complex(os.path.join(env["SIGNOFF_DIR"], "model_blocks.txt"), len(block_traces()))
+    parameters, notes = block_parameters(freq, values)
     for group, current in currents.items():
         notes[f"ib_{group}_ua"] = current * 1e6
     return parameters, notes
@@ -502,7 +507,7 @@ def idle_wake(parameters, directory, cycles=20, idle_us=2.0, active_us=5.0, freq
     period_us = idle_us + active_us
     record = run_model(parameters, directory, "model_idle_wake", mode="sine", stop_us=cycles * period_us,
                        idle_us=idle_us, active_us=active_us, frequency=frequency, amplitude=amplitude, every=10)
-    time_s, vg, en, _, out = read_record(record)
+    time_s, _, en, _, out = read_record(record)
     recoveries, amplitudes = [], []
     tone = 1.0 / frequency
     for cycle in range(cycles):
@@ -532,7 +537,7 @@ def stopband(parameters, directory, frequencies, amplitude=0.2, window_us=1.0, s
         stop_us = settle + periods / frequency * 1e6
         record = run_model(parameters, directory, name, mode="sine", stop_us=stop_us, frequency=frequency,
                            amplitude=amplitude, every=every)
-        time_s, vg, _, _, out = read_record(record)
+        time_s, _, _, _, out = read_record(record)
         return measure.tone_amplitudes(time_s, out, frequency, [frequency], periods)[0]
 
     reference = tone(reference_hz, "model_tone_ref", 2.0, 1, every=4)
@@ -624,7 +629,8 @@ def main():
     parser.add_argument("record", nargs="?", choices=["bench", "idle-wake", "stopband"], default="bench")
     parser.add_argument("--parameters", default=os.path.join(ROOT, "model", "almgyr_tt.params"))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "model"))
-    # Gmin stepping cannot find the running state of the bias loop, so go straight to source stepping and the transient operating point.
+    # Gmin stepping cannot find the running state of the bias loop, so go straight to source stepping
+    # and the transient operating point.
     parser.add_argument("--options", default="gminsteps=0")
     arguments = parser.parse_args()
     try:

@@ -6,8 +6,9 @@
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* The sequencer's operating point fails at ss_cold, where its latches float, unless every node has a shunt.
-* 1 Tohm to ground adds about 1 nA to the supplies in all.
+* shunt every node to ground
+* The sequencer's operating point does not converge at ss_cold without it, and 1 Tohm on every node draws under 10 nA in all.
+* A node that floats in power-down settles where the shunt leaves it, so a figure near the limit needs every node driven.
 .options rshunt=1e12
 
 * enable low, clock stopped low after three edges
@@ -34,7 +35,7 @@ Rg g in 50
 X1 vdd vddd 0 in out bias_en bias_en_n hold hold_n t0 t1 t2 t0n t1n t2n almgyr
 XCadc out 0 cap_cmim w=36.46u l=36.46u
 
-.save i(Vdd) i(Vddd) v(vddd) v(t2) v(t0)
+.save i(Vdd) i(Vddd) v(vddd) v(t2) v(t0) v(bias_en)
 .control
 tran 1n 1u 0 10n
 
@@ -46,11 +47,11 @@ meas tran i_vddd avg ivddd from=0.5u to=1u
 meas tran v_t2 find v(t2) at=1u
 meas tran v_t0 find v(t0) at=1u
 meas tran v_logic find v(vddd) at=1u
+meas tran v_bias_en find v(bias_en) at=1u
 
 * print only with the sequencer in power-down at code 4
-* Without the routed netlist the subcircuit is unknown and the run stops before this point.
-let at_code = v_t2 gt 0.9*v_logic and v_t0 lt 0.1*v_logic
-if at_code
+let powered_down = v_bias_en lt 0.1*v_logic and v_t2 gt 0.9*v_logic and v_t0 lt 0.1*v_logic
+if powered_down
   let i_pd_vdd_ua = i_vdd*1e6
   let i_pd_vddd_ua = i_vddd*1e6
   let i_pd_ua = i_pd_vdd_ua + i_pd_vddd_ua
@@ -58,7 +59,7 @@ if at_code
   echo "i_pd_vddd_ua = $&i_pd_vddd_ua"
   echo "i_pd_ua = $&i_pd_ua"
 else
-  echo "pd: trim register not at code 4, t2 $&v_t2 V and t0 $&v_t0 V"
+  echo "pd: sequencer not powered down at code 4, bias_en $&v_bias_en V, t2 $&v_t2 V, t0 $&v_t0 V"
 end
 .endc
 .end

@@ -53,53 +53,25 @@ op
 let offset_mv = 1000*(v(vret_run) - v(vmid_run))
 let offset_hold_mv = 1000*(v(vret_hold) - v(vmid_hold))
 
-* inject a voltage in series with fb
-ac dec 50 1k 10g
-let tv_run = -v(vret_run)/v(fb_run)
-let tv_hold = -v(vret_hold)/v(fb_hold)
-
-* inject a current into vret
-alter @vprobe_run[acmag] = 0
-alter @vprobe_hold[acmag] = 0
-alter @iprobe_run[acmag] = 1
-alter @iprobe_hold[acmag] = 1
-ac dec 50 1k 10g
-let ti_run = -(i(vprobe_run) + 1)/i(vprobe_run)
-let ti_hold = -(i(vprobe_hold) + 1)/i(vprobe_hold)
-
-* combine both runs into the loop gain
-let tv_run = ac1.tv_run
-let tv_hold = ac1.tv_hold
-let loop_run = (tv_run*ti_run - 1)/(tv_run + ti_run + 2)
-let loop_hold = (tv_hold*ti_hold - 1)/(tv_hold + ti_hold + 2)
-let mag_run = mag(loop_run)
-let mag_hold = mag(loop_hold)
-let phase_run = cph(loop_run)*180/pi
-let phase_hold = cph(loop_hold)*180/pi
-
-* read the margins at the first unity crossing
-meas ac ugf_run_hz when mag_run=1 fall=1
-meas ac ugf_hold_hz when mag_hold=1 fall=1
-meas ac phase_run_deg find phase_run when mag_run=1 fall=1
-meas ac phase_hold_deg find phase_hold when mag_hold=1 fall=1
-let pm_run_deg = 180 + phase_run_deg
-let pm_hold_deg = 180 + phase_hold_deg
-let pm_deg = min(pm_run_deg, pm_hold_deg)
-let ugf_run_mhz = ugf_run_hz/1e6
-let ugf_hold_mhz = ugf_hold_hz/1e6
+* name the loops and the sweep for the loop-gain runs
+set tian_loads = ( run hold )
+set tian_sweep = ( dec 50 1k 10g )
+.endc
+.include $ROOT/benches/tian.inc
+.control
 
 * print the margins only from a settled buffer
 * A failed operating point falls back silently, so a buffer far from vmid leaves pm_deg unprinted and the row fails.
 let settled = abs(op1.offset_mv) lt 20 and abs(op1.offset_hold_mv) lt 20
 echo "offset_mv = $&op1.offset_mv"
-if settled
+if settled and tian_ok
   echo "ugf_run_mhz = $&ugf_run_mhz"
   echo "ugf_hold_mhz = $&ugf_hold_mhz"
   echo "pm_run_deg = $&pm_run_deg"
   echo "pm_hold_deg = $&pm_hold_deg"
   echo "pm_deg = $&pm_deg"
 else
-  echo "stab: operating point not settled, offsets $&op1.offset_mv and $&op1.offset_hold_mv mV"
+  echo "stab: no margin printed, offsets $&op1.offset_mv and $&op1.offset_hold_mv mV, tian_ok $&tian_ok"
 end
 .endc
 .end

@@ -39,7 +39,7 @@ First review
      - With the input at mid-rail the output settles with the bias alone, so a hold that never opens reads the same wake-up time.
      - minor
      - t_wake is the later of the hold release and the output's last exit from its band. The bench also prints t_release and t_ready.
-     - wake at every corner. The planted fault that keeps hold asserted is not built yet and stands in the pending list.
+     - wake at every corner, and the planted fault hold_stuck_wake, which keeps hold asserted and must fail wake_up. A hold that never opens reads as the end of the record.
    * - R6
      - vddd ramps with en already high, so the synchroniser, the hold counter and ready start unknown and a counter near its terminal count can release hold early.
      - minor
@@ -71,8 +71,8 @@ Second review
    * - S2
      - The power-down figure leaves out the leakage of the sequencer's cells on vddd, about 100 um of turned-off width, which can reach 1 uA at 105 C.
      - serious
-     - The pd bench will take the synthesised sequencer as the kit's transistor-level cells, in reset with the clock stopped, and add its vddd current.
-     - Not built yet. The pd bench now drives the level shifters from sources, so i_pd_ua leaves the logic out. This stands in the pending list.
+     - The pd bench takes the routed sequencer as the kit's transistor-level cells from the flow, in reset with the clock stopped, and adds its vddd current. The bench fails when that netlist is missing.
+     - pd at every corner. The sequencer alone leaks 0.975 uA at ff_hot, so the row stands in the pending list with its figure.
    * - S3
      - A 1% band on the 2.65 V output level is 26 mV, half the output signal, so t_wake says nothing about the filter's settling.
      - minor

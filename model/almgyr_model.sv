@@ -3,6 +3,9 @@
 `timescale 1ns / 1fs
 
 module almgyr_model #(
+    // Every voltage is relative to vmid. Each transconductor carries its excess phase at 10 MHz
+    // as one pole of time constant TAU.
+
     // gyrator vdta, both stages (siemens, seconds, farads)
     parameter real GM1  = 100e-6,
     parameter real GM2  = 100e-6,
@@ -89,8 +92,6 @@ module almgyr_model #(
     // state equations, rate from probe
     // A zero time constant makes a transconductor current follow its target at once.
     task derive;
-        real v6;
-
         // gyrator inductor currents, n1 to n3, n3 to n5, n5 to n6
         if (TAU1 > 0.0) begin
             rate_l2 = (GM1 * probe_c1 - probe_l2) / TAU1;
@@ -116,7 +117,9 @@ module almgyr_model #(
             probe_g3 = GM2 * (probe_n5 - probe_n6);
         end
 
-        // terminations, the source one driven by vg/2
+        // terminations
+        // The vret cancellation is taken as ideal, so vdta_s sees half the generator voltage
+        // and vdta_c adds only the loading of its z output to n1.
         if (TAU_T > 0.0) begin
             rate_rs = (GM_T * (drive / 2.0 - probe_n1) - probe_rs) / TAU_T;
             rate_rl = (GM_T * probe_n6 - probe_rl) / TAU_T;
@@ -196,5 +199,15 @@ module almgyr_model #(
         c3  = state_c3;
         out = state_out;
     end
+
+`undef ALMGYR_STATES
+`undef ALMGYR_DECLARE
+`undef ALMGYR_CLEAR
+`undef ALMGYR_START
+`undef ALMGYR_FIRST
+`undef ALMGYR_SECOND
+`undef ALMGYR_THIRD
+`undef ALMGYR_FOURTH
+`undef ALMGYR_SETTLE
 
 endmodule

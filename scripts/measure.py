@@ -231,11 +231,23 @@ def settle_time(time, value, band, after, final_from):
 
 
 def wake_times(time, enable, hold, ready, output, threshold, band, final_from):
-    """Release, ready and wake-up time, each from the rising edge of enable."""
+    """Release, ready and wake-up time, each from the rising edge of enable.
+
+    An event that does not happen within the record reads as the end of the record, a lower bound
+    that fails any limit shorter than the record, so a hold that never opens cannot read as fast.
+    """
     start = crossing(time, enable, threshold, rising=True)
-    release = crossing(time, hold, threshold, rising=False, after=start)
-    ready_at = crossing(time, ready, threshold, rising=True, after=start)
-    settled = settle_time(time, output, band, start, final_from)
+    end = float(np.asarray(time)[-1])
+
+    def event(find):
+        try:
+            return find()
+        except MeasureError:
+            return end
+
+    release = event(lambda: crossing(time, hold, threshold, rising=False, after=start))
+    ready_at = event(lambda: crossing(time, ready, threshold, rising=True, after=start))
+    settled = event(lambda: settle_time(time, output, band, start, final_from))
     return {
         "t_release_us": (release - start) * 1e6,
         "t_ready_us": (ready_at - start) * 1e6,

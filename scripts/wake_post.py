@@ -9,7 +9,7 @@ import measure  # noqa: E402
 
 # 1% of the 100 mVpp full-scale output, either side of the final level
 BAND_V = 1e-3
-FINAL_FROM_S = 2.7e-6
+FINAL_FROM_S = 2.8e-6
 
 
 def main():

@@ -247,8 +247,8 @@ module almgyr_ctrl_tb;
         if (!power_down()) fail("not powered down at the end");
 
         failures += dut_check.failures + short_check.failures;
+        // End normally so the failure count is read as a figure; make logic turns a count above zero into an error.
         $display("failures = %0d", failures);
-        if (failures > 0) $fatal(1, "almgyr_ctrl testbench failed");
         $finish;
     end
 

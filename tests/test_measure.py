@@ -171,10 +171,24 @@ def test_wake_from_late_release():
     assert result["t_wake_us"] == pytest.approx(1.4, abs=2e-3)
 
 
-def test_wake_fails_when_hold_never_opens():
+def test_wake_reads_record_end_when_hold_never_opens():
     time, enable, hold, ready, output = wake_record(5e-6, 0.5e-6, 1.0e-6)
+    result = measure.wake_times(time, enable, hold, ready, output, 0.6, 1e-3, 2.5e-6)
+    assert result["t_release_us"] == pytest.approx(2.8, abs=2e-3)
+    assert result["t_wake_us"] == pytest.approx(2.8, abs=2e-3)
+
+
+def test_wake_reads_record_end_when_output_still_moves():
+    time, enable, hold, ready, output = wake_record(0.9e-6, 0.5e-6, 1.0e-6)
+    output = output + 0.05 * time / 3e-6
+    result = measure.wake_times(time, enable, hold, ready, output, 0.6, 1e-3, 2.5e-6)
+    assert result["t_wake_us"] == pytest.approx(2.8, abs=2e-3)
+
+
+def test_wake_fails_without_enable_edge():
+    time, enable, hold, ready, output = wake_record(0.9e-6, 0.5e-6, 1.0e-6)
     with pytest.raises(measure.MeasureError):
-        measure.wake_times(time, enable, hold, ready, output, 0.6, 1e-3, 2.5e-6)
+        measure.wake_times(time, np.zeros_like(time), hold, ready, output, 0.6, 1e-3, 2.5e-6)
 
 
 def test_settle_fails_when_still_moving():

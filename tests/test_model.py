@@ -181,6 +181,66 @@ def test_failed_model_run_fails(tmp_path):
         model.run_model(broken, str(tmp_path), "broken", mode="pulse", stop_us=0.1)
 
 
+# block parameters
+BLOCKS = {
+    "GM1": 97e-6, "GM2": 96e-6, "GM_T": 95e-6, "TAU1": 0.6e-9, "TAU2": 0.5e-9, "TAU_T": 0.4e-9,
+    "GO_Z": 2.7e-6, "GO_X": 2.5e-6, "GO_T": 2.6e-6, "C_Z": 11e-15, "C_X": 9.5e-15, "C_P": 1.6e-15,
+    "C_ZT": 17e-15, "C_NT": 1.5e-15, "C_IN_OUT": 28e-15, "TAU_OUT": 2.1e-9,
+    "C_N1": 0.78e-12, "C_N3": 3.05e-12, "C_N5": 2.23e-12, "C_N6": 17e-15,
+    "C_C1": 2.23e-12, "C_C2": 3.05e-12, "C_C3": 0.80e-12,
+}
+
+
+def block_responses(values):
+    """The vectors of the block runs for blocks with exactly the given parameters."""
+    freq = np.array([1e5, 1e6, 1e7])
+    s = 2j * math.pi * freq
+
+    def pole(tau):
+        return 1 / (1 + s * tau)
+
+    zero = np.zeros_like(s)
+    vectors = {
+        "i(Vp_gp)": -s * values["C_P"], "i(Vz_gp)": values["GM1"] * pole(values["TAU1"]), "i(Vxp_gp)": zero,
+        "i(Vn_gn)": -s * values["C_P"], "i(Vz_gn)": -values["GM1"] * pole(values["TAU1"]), "i(Vxp_gn)": zero,
+        "i(Vz_gz)": -(values["GO_Z"] + s * values["C_Z"]), "i(Vxp_gz)": values["GM2"] * pole(values["TAU2"]),
+        "i(Vxp_gx)": -(values["GO_X"] + s * values["C_X"]), "i(Vz_gx)": zero,
+        "i(Vp_tp)": -s * 1e-15, "i(Vz_tp)": values["GM_T"] * pole(values["TAU_T"]), "i(Vxp_tp)": zero,
+        "i(Vn_tn)": -s * values["C_NT"], "i(Vz_tn)": -values["GM_T"] * pole(values["TAU_T"]), "i(Vxp_tn)": zero,
+        "i(Vz_tz)": -(values["GO_T"] + s * values["C_ZT"]), "i(Vxp_tz)": zero,
+        "i(Vin_f)": -s * values["C_IN_OUT"], "v(out_f)": 0.99 * pole(values["TAU_OUT"]),
+    }
+    for node in model.NODES:
+        vectors[f"i(Vnode_{node})"] = -s * values[model.PASSIVE_PARAMETER[node]]
+    return freq, [vectors[name] for name in model.block_traces()]
+
+
+def test_block_parameters_of_known_blocks():
+    freq, values = block_responses(BLOCKS)
+    parameters, notes = model.block_parameters(freq, values)
+    assert parameters == pytest.approx(BLOCKS, rel=2e-3)
+    assert notes["gm1_phase_deg"] == pytest.approx(math.degrees(math.atan(2 * math.pi * 1e7 * 0.6e-9)), rel=2e-3)
+
+
+def test_block_parameters_see_a_doubled_pole():
+    freq, values = block_responses(dict(BLOCKS, TAU1=1.2e-9))
+    parameters, _ = model.block_parameters(freq, values)
+    assert parameters["TAU1"] == pytest.approx(1.2e-9, rel=2e-3)
+
+
+def test_block_parameters_catch_a_sign():
+    freq, values = block_responses(dict(BLOCKS, GM2=-96e-6))
+    with pytest.raises(model.ModelError):
+        model.block_parameters(freq, values)
+
+
+def test_block_results_garbled_fail(tmp_path):
+    path = tmp_path / "blocks.txt"
+    path.write_text("1e5 1 2 3\n1e6 1 2 x\n")
+    with pytest.raises(model.ModelError):
+        model.read_complex(str(path), 1)
+
+
 # parameters and netlist
 def test_parameters_round_trip(tmp_path):
     path = str(tmp_path / "parameters.txt")
