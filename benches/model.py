@@ -230,7 +230,7 @@ def block_deck(env, currents, passives):
         else:
             stage2 = "0 vdd"
         nodes = " ".join(f"{terminal}_{run}" for terminal in VDTA_TERMINALS)
-        lines.append(f"X_{run} vdd 0 {nodes} r_{run} bn_{run} bp_{run} {stage2} vdta")
+        lines.append(f"X_{run} vdd 0 {nodes} r_{run} bn_{run} bp_{run} {stage2} vdd 0 vdta")
 
     lines += ["", "* output follower into the ADC load",
               f"Ib_f ib_f 0 {currents['follower']:.6e}",

@@ -13,7 +13,7 @@ Vz z 0 dc {vm} ac 0
 Vxp xp 0 dc {vm} ac 0
 Vxn xn 0 dc {vm} ac 0
 Vr vr 0 {vm}
-X1 vdd 0 p n z xp xn vr bn bp bn bp vdta
+X1 vdd 0 p n z xp xn vr bn bp bn bp vdd 0 vdta
 
 .control
 op

@@ -52,7 +52,7 @@ Vz z 0 dc {vm} ac 0 pwl(0 0 100n 0 300n {vm})
 Vxp xp 0 dc {vm} ac 0 pwl(0 0 100n 0 300n {vm})
 Vxn xn 0 dc {vm} ac 0 pwl(0 0 100n 0 300n {vm})
 Vr vr 0 dc {vm} pwl(0 0 100n 0 300n {vm})
-X1 vdd 0 p n z xp xn vr bn bp bn bp vdta
+X1 vdd 0 p n z xp xn vr bn bp bn bp vdd 0 vdta
 
 * sense the capacitor corner on a test plate
 * Typical cap_cmim has 1.5 fF/um2 and 40 aF/um of edge.

@@ -15,20 +15,20 @@ Xterm in vret vss term50
 
 * source termination, driven from the pin
 Xmir_s vdd vss ib_s bn_s biasmir
-Xvdta_s vdd vss in n1 n1 vdd vdd vmid bn_s ib_s vss vdd vdta
+Xvdta_s vdd vss in n1 n1 vdd vdd vmid bn_s ib_s vss vdd en en_n vdta
 
 * vret cancellation
 * Two stage-1 vdtas with z tied to n hold vc at (vret + vmid)/2 and load only gates, so vmid carries no signal current.
 * vdta_c then removes the half of v(vret) that reaches the pin.
 Xmir_c vdd vss ib_c bn_c biasmir
-Xvdta_m1 vdd vss vret vc vc vdd vdd vmid bn_c ib_c vss vdd vdta
-Xvdta_m2 vdd vss vmid vc vc vdd vdd vmid bn_c ib_c vss vdd vdta
-Xvdta_c vdd vss vmid vc n1 vdd vdd vmid bn_c ib_c vss vdd vdta
+Xvdta_m1 vdd vss vret vc vc vdd vdd vmid bn_c ib_c vss vdd en en_n vdta
+Xvdta_m2 vdd vss vmid vc vc vdd vdd vmid bn_c ib_c vss vdd en en_n vdta
+Xvdta_c vdd vss vmid vc n1 vdd vdd vmid bn_c ib_c vss vdd en en_n vdta
 
 * ladder
-Xg1 vdd vss n1 n3 c1 vmid ib_g1 gyrator
-Xg2 vdd vss n3 n5 c2 vmid ib_g2 gyrator
-Xg3 vdd vss n5 n6 c3 vmid ib_g3 gyrator
+Xg1 vdd vss n1 n3 c1 vmid ib_g1 en en_n gyrator
+Xg2 vdd vss n3 n5 c2 vmid ib_g2 en en_n gyrator
+Xg3 vdd vss n5 n6 c3 vmid ib_g3 en en_n gyrator
 XC1 n1 vss cap_cmim w=22.56u l=22.56u ; 0.82 pF less 53 fF of vdta terminals, switch and wire
 XC3 n3 vss cap_cmim w=44.85u l=44.85u ; 3.07 pF less 45 fF
 XC5 n5 vss cap_cmim w=38.29u l=38.29u ; 2.25 pF less 45 fF
@@ -38,7 +38,7 @@ XCg3 c3 vss cap_cmim w=22.74u l=22.74u ; 0.82 pF less 41 fF, 82 uH
 
 * load termination
 Xmir_l vdd vss ib_l bn_l biasmir
-Xvdta_l vdd vss vmid n6 n6 vdd vdd vmid bn_l ib_l vss vdd vdta
+Xvdta_l vdd vss vmid n6 n6 vdd vdd vmid bn_l ib_l vss vdd en en_n vdta
 
 * precharge switches
 Xh_n1 vdd vss n1 vret h hn holdsw

@@ -1,5 +1,5 @@
 * voltage differencing transconductance amplifier
-.subckt vdta vdd vss p n z xp xn vr bn1 bp1 bn2 bp2
+.subckt vdta vdd vss p n z xp xn vr bn1 bp1 bn2 bp2 en en_n
 
 * stage 1 followers on p
 XMf1pu vss p pu1 pu1 sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; half the quad pmos at half its current, so the loop sets 10 uA
@@ -66,6 +66,18 @@ XMxpp xp ta2 vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u 
 XMxpn xp bb2 vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMxnp xn tb2 vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMxnn xn ba2 vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* power-down clamps
+* With the bias off the followers float at their thresholds and the quads conduct, so their outputs are
+* pulled to the rail that turns the quad devices off.
+XMc1pu pu1 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; smallest, adds under 1 fF
+XMc1nu nu1 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc1pd pd1 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc1nd nd1 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc2pu pu2 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc2nu nu2 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc2pd pd2 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc2nd nd2 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 XCw_pu1 pu1 vss cparasitic c=1f

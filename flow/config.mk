@@ -26,5 +26,9 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS   = $(ALMGYR_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(ALMGYR_ROOT)/flow/fastroute.tcl
 
+# Leave the ports unbuffered
+# Each port buffer leaks about 10 nA at ff_hot in power-down, and the ports only reach the level shifters beside the block.
+export DONT_BUFFER_PORTS = 1
+
 # Fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
