@@ -14,7 +14,6 @@ CODES = range(8)
 START_CODE = 4
 RAMP_S = 100e-9
 POWER_UP_S = 1.5e-6
-NODESET = "powerup.nodeset"
 PASSBAND_RUNNING_DB = -30.0
 NGSPICE_TIMEOUT_S = {"search": 600, "tran": 1800, "thd": 1800, "noise": 600}
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -32,6 +31,10 @@ def level(value, ramp):
     return f"pwl(0 0 {RAMP_S} {value})" if ramp and value else f"{value}"
 
 
+def nodeset_file(env, code):
+    return os.path.join(env["SIGNOFF_DIR"], f"powerup_code{code}.nodeset")
+
+
 def circuit(env, code, source, options, ramp=False):
     """Bench around the top level: supplies, sequencer levels, generator and ADC load."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -46,7 +49,7 @@ def circuit(env, code, source, options, ramp=False):
         f".options {options}",
     ]
     if not ramp:
-        lines.append(f".include {os.path.join(env['SIGNOFF_DIR'], NODESET)}")
+        lines.append(f".include {nodeset_file(env, code)}")
     lines += [
         f"Vdd vdd 0 {level(vdd, ramp)}",
         f"Vddd vddd 0 {level(vddd, ramp)}",
@@ -80,24 +83,24 @@ def idle_source(vdd):
     return [f"Vg g 0 {level(vdd / 2, True)}"]
 
 
-def power_up(env, options):
-    """Ramp the supplies from zero and keep the running state as the nodeset of every later run.
+def power_up(env, options, code):
+    """Ramp the supplies from zero at a trim code and keep the running state as the nodeset of its analyses.
 
-    The operating point alone can land in the off state of the bias loop or fail to converge at
-    ss_cold, so every analysis starts its Newton iteration from a real power-up instead.
+    The operating point alone can land in the off state of the bias loop or fail to converge, and a
+    nodeset from another code is not always close enough, so each code starts from its own power-up.
     """
     directory = env["SIGNOFF_DIR"]
-    lines = circuit(env, START_CODE, idle_source, options, ramp=True)
-    lines += [".control", f"tran 5n {POWER_UP_S} 0 5n uic", "wrnodev powerup.ic", ".endc"]
-    run_ngspice(lines, "powerup", NGSPICE_TIMEOUT_S["search"])
+    lines = circuit(env, code, idle_source, options, ramp=True)
+    lines += [".control", f"tran 5n {POWER_UP_S} 0 5n uic", f"wrnodev powerup_code{code}.ic", ".endc"]
+    run_ngspice(lines, f"powerup_code{code}", NGSPICE_TIMEOUT_S["search"])
     try:
-        with open(os.path.join(directory, "powerup.ic")) as handle:
+        with open(os.path.join(directory, f"powerup_code{code}.ic")) as handle:
             states = [line for line in handle if line.startswith(".ic ")]
     except OSError as error:
         raise SystemExit(f"ladder: power-up left no node voltages ({error})")
     if len(states) < 50:
         raise SystemExit("ladder: power-up wrote too few node voltages")
-    with open(os.path.join(directory, NODESET), "w") as handle:
+    with open(nodeset_file(env, code), "w") as handle:
         handle.write("* running state after power-up\n")
         handle.writelines(".nodeset " + line[4:] for line in states)
 
@@ -135,6 +138,7 @@ def check_running(freq, gain):
 def measure_code(env, options, code):
     """One AC run of the whole filter at a trim code."""
     directory = env["SIGNOFF_DIR"]
+    power_up(env, options, code)
     lines = circuit(env, code, ac_source, options)
     lines += [
         ".control",
@@ -167,7 +171,6 @@ def search(env, options):
             cutoffs[code], responses[code] = measure_code(env, options, code)
         return cutoffs[code]
 
-    power_up(env, options)
     code = START_CODE
     first = visit(code)
     if first is not None:
@@ -207,7 +210,6 @@ def bench_ac(env, options):
 
 def bench_sweep(env, options):
     """Cutoff at every trim code, for the trim table of the datasheet."""
-    power_up(env, options)
     cutoffs = {}
     for code in CODES:
         cutoffs[code], _ = measure_code(env, options, code)
