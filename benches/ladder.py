@@ -10,6 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import measure  # noqa: E402
 
+# rshunt ties the nodes of the vdta stages that a termination leaves off.
+SPICE_OPTIONS = "rshunt=1e12"
 CODES = range(8)
 START_CODE = 4
 RAMP_S = 100e-9
@@ -277,8 +279,7 @@ def bench_noise(env, options):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["ac", "tran", "thd", "noise", "sweep"])
-    # rshunt ties the nodes of the vdta stages that a termination leaves off.
-    parser.add_argument("--options", default="rshunt=1e12")
+    parser.add_argument("--options", default=SPICE_OPTIONS)
     arguments = parser.parse_args()
     env = environment()
     benches = {"ac": bench_ac, "tran": bench_tran, "thd": bench_thd, "noise": bench_noise, "sweep": bench_sweep}

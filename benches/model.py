@@ -631,7 +631,7 @@ def main():
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "model"))
     # Gmin stepping cannot find the running state of the bias loop, so go straight to source stepping
     # and the transient operating point.
-    parser.add_argument("--options", default="gminsteps=0")
+    parser.add_argument("--options", default=ladder.SPICE_OPTIONS)
     arguments = parser.parse_args()
     try:
         if arguments.record == "bench":

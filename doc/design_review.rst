@@ -72,7 +72,7 @@ Second review
      - The power-down figure leaves out the leakage of the sequencer's cells on vddd, about 100 um of turned-off width, which can reach 1 uA at 105 C.
      - serious
      - The pd bench takes the routed sequencer as the kit's transistor-level cells from the flow, in reset with the clock stopped, and adds its vddd current. The bench fails when that netlist is missing.
-     - pd at every corner. The sequencer alone leaks 0.975 uA at ff_hot, so the row stands in the pending list with its figure.
+     - pd at every corner. The case held: the sequencer leaked 0.975 uA at ff_hot with its port buffers. With unbuffered ports it leaks 0.814 uA, and the pd bench reads 0.866 uA in all (see the note on power-down leakage).
    * - S3
      - A 1% band on the 2.65 V output level is 26 mV, half the output signal, so t_wake says nothing about the filter's settling.
      - minor
