@@ -9,8 +9,9 @@
 .csparam gm1_tt=97.54
 .csparam fc_tt=10.16
 
-* The operating point finds the loop on only after more iterations than the default.
-.option itl1=1000
+* Give the operating point more iterations and a 1 Tohm shunt on every node, because at ss_cold
+* it otherwise stalls on the isolbox diodes.
+.option itl1=1000 rshunt=1e12
 
 * ramp the supply with en already high
 Vdd vdd 0 dc {vdd} pwl(0 0 100n 0 300n {vdd})
@@ -62,11 +63,7 @@ XCplate plate 0 cap_cmim w=50u l=50u
 
 * Start the operating point near the running state, because the loop is also at rest
 * with zero current. The transient checks that the operating point found the running state.
-.nodeset v(xbias.pgate)={vdd-1} v(xbias.ngate)=1.5 v(xbias.vcasc)=2.15 v(xbias.source1)=0.75
-+ v(xbias.source2)=0.84 v(xbias.rtop)=0.19 v(xbias.nmirror)=0.9 v(xbias.start)=0.2
-+ v(xbias.start_n)={vdd} v(xbias.mid)={vm} v(xbias.rbp)={vdd-0.95} v(xbias.rbn)=0.83
-+ v(xbias.rpu)={vm+0.77} v(xbias.rnd)={vm-0.7} v(xbias.rsa)={vm} v(xbias.rta)={vdd-0.8}
-+ v(xbias.rba)=0.73 v(bp)={vdd-0.95} v(bn)=0.83
+.nodeset v(xbias.pgate)={vdd-1} v(xbias.ngate)=1.7 v(xbias.nmirror)=0.9 v(xbias.vcasc)={vdd-0.5}
 
 .control
 save i(Vib) i(Vsupply) i(Vz) i(Vplate)

@@ -6,7 +6,7 @@
 * from it. Each segment path holds one 10u/0.45u switch in either state, so the three
 * on-resistances (ron, typical) come out of the base and the code steps do not depend on them.
 * The effective width is w + 12 nm and each head adds 35 ohm at w=1u.
-.param r4=8.96k
+.param r4=23.2k
 .param ron=140
 .param rsheet=260
 .param rend=35
@@ -18,22 +18,29 @@
 .param lseg2={(0.30*r4-2*rend)*(wres+0.012u)/rsheet}
 
 * close the beta multiplier loop
-XM1 drain1 ngate vss vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; reference device, two 2u/0.5u fingers of 5 uA like the vdta follower
-XM2 drain2 ngate rtop rtop sg13_hv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; K = 4, same fingers as XM1
-XDiso2 rtop vdd vss isolbox w=10u l=10u
+* Each side is a vdta quad branch, an nmos over a pmos with their sources joined and bulks at
+* the sources, so the loop holds the series gm of the quad, not that of a lone nmos, at 1/R
+* for K = 4. The pmos gates sit at vss and at rtop, which keeps the trim string next to vss.
+XMn1 ngate ngate source1 source1 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the vdta quad nmos
+XDiso1 source1 vdd vss isolbox w=6u l=3u
+XMp1 vss vss source1 source1 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; the vdta quad pmos
+XMn2 drain2 ngate source2 source2 sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; K = 4 in fingers of XMn1
+XDiso2 source2 vdd vss isolbox w=20u l=4u
+XMp2 rtop rtop source2 source2 sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; K = 4 in fingers of XMp1
+XM3 pgate pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; long L keeps the copies insensitive to vdd
+XM4 ngate pgate vdd vdd sg13_hv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; three quarters, XMvc brings the rest
 
-* Cascode XM1 and XM2 so that both drains sit near 0.3 V. Without the cascodes the
-* drain-induced barrier lowering of XM2 at L=0.5u adds to the 0.1 V across the resistor,
-* and ib moves by 15% over the supply range.
-XMcas1 ngate vcasc drain1 drain1 sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same density as XM1
-XDiso3 drain1 vdd vss isolbox w=10u l=10u
-XMcas2 pgate vcasc drain2 drain2 sg13_hv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; same density as XM2, so XM2 sees the drain voltage of XM1
-XDiso4 drain2 vdd vss isolbox w=10u l=10u
-XM3 pgate pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long L keeps the 1:1 mirror insensitive to vdd
-XM4 ngate pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Hold the drain of XMn2 at ngate, the drain voltage of XMn1, so that drain-induced barrier
+* lowering cancels. XMvc runs at a quarter of the current in a quarter of the width of XMcas2
+* and returns its current into ngate, which is why XM4 supplies only three quarters.
+XMcas2 pgate vcasc drain2 drain2 sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XDiso3 drain2 vdd vss isolbox w=20u l=4u
+XMvc vcasc vcasc ngate ngate sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same density as XMcas2
+XDiso4 ngate vdd vss isolbox w=6u l=3u
+XM7 vcasc pgate vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a quarter of the loop current
 
 * trim the loop resistor
-* The switch bulks stay at vss because the whole string sits within 0.15 V of it.
+* The switch bulks stay at vss because the whole string sits within 0.3 V of it.
 XRbase rtop rtrim0 vss rppd w={wres} l={lbase} b=0
 XRseg0 rtrim0 rseg0 vss rppd w={wres} l={lseg0} b=0
 XMseg0 rseg0 t0n rtrim1 vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 140 ohm, on while the segment counts
@@ -45,14 +52,41 @@ XRseg2 rtrim2 rseg2 vss rppd w={wres} l={lseg2} b=0
 XMseg2 rseg2 t2n vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMbyp2 rtrim2 t2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* bias the cascode gates
-XM7 vcasc pgate vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a quarter of the loop current
-XMvc vcasc vcasc vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overdrive above the cascodes' sets the 0.3 V drains
+* set the replica inputs at mid-rail
+XMmidtop mid mid vdd vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 1 uA
+XMmidbot midlow midlow mid mid sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same device, so mid is vdd/2
+XMmiden midlow en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* copy the loop current to the outputs
-XM5 nmirror pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; copy of XM4 at a similar drain voltage
-XM6 nmirror nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; L=4u, so the copies move 2.4% from 1.0 V to 2.8 V
-XMout1 ib1 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* copy one output through a replica of biasmir and half a vdta first stage
+* The followers of a vdta sit at large Vds and its quad devices at small Vds, so its quad
+* current is not a fixed multiple of ib (0.68 to 0.86 of it over the corners). The replica
+* repeats every device of that path at the same size and bias, and nmirror settles where the
+* replica branch carries the loop current. Every vdta on an output then runs its quad at the
+* current of XMn1, whose gm the loop holds.
+XMrout rbp nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as an output
+XMrdp rbp rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; the biasmir devices
+XMrcp rbn rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMrdn rbn rbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrsp rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the vdta follower devices
+XMrfp vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMrsn rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrfn vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDiso5 rnd vdd vss isolbox w=4u l=3u
+XMrt rta rta vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; the vdta quad branch
+XMrqn rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDiso6 rsa vdd vss isolbox w=6u l=3u
+XMrqp rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMrb rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrcpu rpu en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; the vdta power-down clamps
+XMrcnd rnd en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* compare the replica branch with the loop current
+XMsrc nmirror pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; copy of XM3
+XMrcopy nmirror rba vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of XMrb
+XCcomp nmirror vss cap_cmim w=14u l=14u ; dominant pole of the replica loop, start-up stays monotonic
+
+* copy the current to the outputs
+XMout1 ib1 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; L=4u, so the copies move 2.4% from 1.0 V to 2.8 V
 XMout2 ib2 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMout3 ib3 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMout4 ib4 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -63,14 +97,16 @@ XMout8 ib8 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.6
 
 * kick the loop from zero current
 * start is preset high while en is low and held there by XMpullup. With en high, XMkick pulls
-* pgate down until the cascoded copy of XM1 sinks more than XMpullup and flips the latch,
-* which then draws no current. The copy senses current, not ngate, because ngate rises to vdd
-* with no current while vcasc is still low.
+* pgate down until a copy of the XMn1 branch sinks more than XMpullup and flips the latch,
+* which then draws no current. The copy includes the pmos, because with no current ngate
+* still sits near the two thresholds, where a lone nmos would already conduct.
 XMpreset start en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpullup start start_n vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 2 uA, under half the lowest loop current (ss_cold, code 0)
-XMsense sense ngate vss vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; full copy of XM1, idle once start is low
-XMsensec start vcasc sense sense sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XDiso5 sense vdd vss isolbox w=10u l=10u
+XMpullup start start_n vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 2 uA, half the lowest loop current (4 uA at ss_cold, code 0)
+XMsense sensed ngate senses senses sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of XMn1, idle once start is low
+XDiso7 senses vdd vss isolbox w=6u l=3u
+XMsensep vss vss senses senses sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; copy of XMp1
+XMsensec start vcasc sensed sensed sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDiso8 sensed vdd vss isolbox w=6u l=3u
 XMinvp start_n start vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMinvn start_n start vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMkick pgate start kick vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L limits the kick current
@@ -89,9 +125,10 @@ XMclamp4 vcasc en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=
 
 * add wire loads
 XCw_ngate ngate vss cparasitic c=3f
-XCw_pgate pgate vss cparasitic c=3f
+XCw_pgate pgate vss cparasitic c=4f
+XCw_source1 source1 vss cparasitic c=1f
+XCw_source2 source2 vss cparasitic c=2f
 XCw_rtop rtop vss cparasitic c=2f
-XCw_drain1 drain1 vss cparasitic c=1f
 XCw_drain2 drain2 vss cparasitic c=2f
 XCw_vcasc vcasc vss cparasitic c=3f
 XCw_rtrim0 rtrim0 vss cparasitic c=1f
@@ -100,9 +137,19 @@ XCw_rtrim2 rtrim2 vss cparasitic c=1f
 XCw_rseg0 rseg0 vss cparasitic c=1f
 XCw_rseg1 rseg1 vss cparasitic c=1f
 XCw_rseg2 rseg2 vss cparasitic c=1f
+XCw_mid mid vss cparasitic c=2f
+XCw_midlow midlow vss cparasitic c=1f
+XCw_rbp rbp vss cparasitic c=2f
+XCw_rbn rbn vss cparasitic c=2f
+XCw_rpu rpu vss cparasitic c=1f
+XCw_rnd rnd vss cparasitic c=1f
+XCw_rta rta vss cparasitic c=1f
+XCw_rsa rsa vss cparasitic c=1f
+XCw_rba rba vss cparasitic c=1f
 XCw_nmirror nmirror vss cparasitic c=5f
 XCw_start start vss cparasitic c=1f
-XCw_sense sense vss cparasitic c=1f
+XCw_sensed sensed vss cparasitic c=1f
+XCw_senses senses vss cparasitic c=1f
 XCw_start_n start_n vss cparasitic c=1f
 XCw_kick kick vss cparasitic c=1f
 XCw_en en vss cparasitic c=3f
