@@ -24,7 +24,7 @@ First review
      - With binary trim segments R is linear in code, so code 3 nominal cannot give 0.79 to 1.36 of gm, and ff_hot ends at 10.96 MHz.
      - serious
      - R(code) = R4(1 + 0.075(4 - code)) with the switch resistance counted in each segment. Code 4 centres the transistor-level cutoff at typical.
-     - ac prints the best code at every corner. The sweep of all eight codes at every corner is the make target ``sweep`` with its results in the notes.
+     - ac prints the best code at every corner (4, 7 and 0 at tt, ss_cold and ff_hot). The sweep of all eight codes at every corner is the make target ``sweep``, with its results in the datasheet's trim table.
    * - R3
      - At ss_cold with bulks at the rails the inner quad devices lose about 0.5 V of overdrive to body effect, and gm moves with the passive error instead of against it.
      - serious

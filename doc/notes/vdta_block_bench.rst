@@ -22,14 +22,14 @@ VDTA block bench
      - 90.9
      - 100 nominal
    * - excess phase of gm1 at 10 MHz (deg)
-     - 2.14
-     - 1.96
-     - 2.42
+     - 2.16
+     - 1.97
+     - 2.44
      - at most 2
    * - excess phase of gm2, x+ and x- (deg)
-     - 2.11, 2.17
-     - 1.93, 1.98
-     - 2.39, 2.44
+     - 2.13, 2.18
+     - 1.94, 2.00
+     - 2.41, 2.46
      - at most 2
    * - output resistance at z and x (kohm)
      - 373
@@ -67,4 +67,4 @@ VDTA block bench
      - 124
      - 110 budgeted
 
-The excess phase misses the 2 degree rule by up to 0.44 degrees at tt and ff_hot, which stands open (see the note on VDTA excess phase). The quad branches carry 68 to 85% of the 10 uA that matched densities would give (see the note on transconductance tracking). The node capacitances set the corrections of the drawn ladder capacitors in cells/almgyr.spice.
+The excess phase misses the 2 degree rule by up to 0.46 degrees at tt and ff_hot, which stands open (see the note on VDTA excess phase). The quad branches carry 68 to 85% of the 10 uA that matched densities would give. In the filter the bias servoes the quad current through a replica instead (see the note on transconductance tracking). The node capacitances set the corrections of the drawn ladder capacitors in cells/almgyr.spice.

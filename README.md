@@ -3,7 +3,7 @@
 almgyr is a 10 MHz sixth-order Butterworth receive filter for a single-pair Ethernet PHY, built as a hard macro on IHP SG13G2 with sg13_hv MOS for a 2.97 to 3.63 V supply and -40 to 105 C. It is a doubly terminated LC ladder of minimum-inductance form at a 10 kohm level whose three series inductors are gyrators of two voltage differencing transconductance amplifiers (VDTAs) around a cap_cmim capacitor. Both terminations are VDTA transconductors, so every time constant is C/gm and one gm trim moves the whole response. A constant-gm beta-multiplier bias with a 3-bit trim sets gm, a mid-rail reference buffer holds vret, an rppd 50 ohm resistor terminates the input, and a PMOS source follower drives the 2 pF ADC sampling load. A SystemVerilog sequencer powers the macro down and wakes it within the 1.5 us that the PHY allows after low-power idle.
 
 ```
- in --+-- term50 ---- vret <-- refbuf <-- vamp    vmid <-- rppd divider + cap_cmim
+ in --+-- term50 ---- vret <-- refbuf (own divider)    vmid <-- rppd divider + cap_cmim
       |                |
       |          vdta_m1/vdta_m2 (vc = (vret + vmid)/2)
       |                |
@@ -17,15 +17,24 @@ almgyr is a 10 MHz sixth-order Butterworth receive filter for a single-pair Ethe
 
 ## Results
 
-Every figure below comes from the schematic (kind models, no extracted layout yet), from the named bench of `signoff/almgyr.toml` run with `signoff sim` at the corner shown, without mismatch. The row is the specification's limit. A figure marked open misses its limit and stands in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads (configuration kind models, no extracted layout yet), from the named bench of `signoff/almgyr.toml` in the sign-off run that `.ci/run` makes on a clean clone, after the trim search at each corner. The limits are the specification's. Every row is met on the schematic. The gyrator core is not drawn yet, so no row is judged on an extracted layout, and that item stands in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| -3 dB frequency after trim (MHz) | 9.2 to 10.8 | 10.16 (code 4) | 8.85 (code 7), open | 11.13 (code 0), open | ac |
-| deviation to 7 MHz (dB) | at most 1 | 0.56 | 0.35 | 0.81 | ac |
-| attenuation at 20 MHz (dB) | at least 30 | 35.1 | 41.7 | 31.0 | ac |
+| -3 dB frequency after trim (MHz) | 9.2 to 10.8 | 10.19 (code 4) | 10.23 (code 7) | 10.12 (code 0) | ac |
+| deviation to 7 MHz (dB) | at most 1 | 0.57 | 0.29 | 0.98 | ac |
+| attenuation at 20 MHz (dB) | at least 30 | 35.0 | 34.4 | 35.9 | ac |
+| two-tone rejection, 20 MHz against 1 MHz (dB) | at least 30 | 35.2 | 34.4 | 36.2 | tran |
+| THD, 1 MHz, 200 mVpp at the pin (dBc) | at most -34 | -50.0 | -49.3 | -49.7 | thd |
+| active power (mW) | at most 7 at tt | 6.57 | 6.18 | 7.15, not judged | thd |
+| output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms) | at most 300 at tt, stretch | 296 | not run | not run | noise |
+| wake-up time (us) | at most 1.5 | 0.88 | 0.86 | 0.85 | wake |
+| power-down current, sequencer cells included (uA) | at most 1 | 0.018 | 0.009 | 0.867 | pd |
+| reference buffer phase margin (deg) | at least 60 | 73.6 | 79.7 | 67.2 | stab |
+| bias start-up to 5% (us) | at most 1 | 0.065 | 0.042 | 0.064 | startup |
+| model against transistors, -3 dB frequency (%) | at most 3 | 0.39 | 0.36 | 1.37 | model |
 
-The remaining rows are listed with their state in `signoff/pending` and in the datasheet, doc/datasheet.rst.
+Over ten fixed-seed mismatch samples at tt the cutoff stays within 9.73 to 10.17 MHz, the deviation under 0.69 dB and the attenuation above 32.8 dB, and over eight samples the THD stays under -45.9 dBc. The sequencer's testbench counts no failure, and its routed layout has 30.3 ns of setup slack, 0.14 ns of hold slack and no violation at the slow and fast corners with a 5% derate. The deviation at ff_hot (0.98 dB) and the power at tt (6.57 mW) have the least margin.
 
 ## Using the project
 
@@ -36,6 +45,8 @@ The project needs the tools of the chip machine: ngspice 45 with the IHP SG13G2 
 | `make` | runs the main benches at the typical corner and prints the results table |
 | `make test` | builds the sequencer's simulation and flow from source, runs the measurement tests and the logic testbench, then `signoff run signoff/almgyr.toml` whole |
 | `make vdta-bench` | the vdta block bench at tt, ss_cold and ff_hot |
+| `make sweep` | the cutoff at all eight trim codes at every corner |
+| `make model-idle-wake`, `make model-stopband` | the model's duty-cycled idle-and-wake record and its stopband sweep, too long for CI |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -47,6 +58,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | benches/ | ngspice decks and the command benches of the whole filter |
 | scripts/ | measurement code, with its tests in tests/ |
 | rtl/, tb/ | the wake-up sequencer and its self-checking testbench |
+| model/ | the real-number SystemVerilog model of the filter |
 | flow/ | the OpenROAD flow script of the sequencer |
 | signoff/ | the configuration, the copied locked limits and the pending list |
 | doc/ | the datasheet, the design review table and the design notes |
