@@ -8,7 +8,7 @@ MAIN_BENCHES := ac tran thd noise wake pd stab startup
 -include mk/logic.mk
 -include mk/model.mk
 
-.PHONY: all typical test unit signoff vdta-bench sweep clean
+.PHONY: all typical test unit signoff vdta-bench sweep mismatch clean
 
 all: typical
 
@@ -39,6 +39,11 @@ sweep:
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) sweep --corner $$corner || exit 1; \
 	done
+
+# ac bench over 30 mismatch samples at tt, with the untrimmed cutoff's spread
+mismatch:
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 30 --out build/mismatch
+	$(PYTHON) scripts/mismatch.py build/mismatch/spec/ac
 
 clean:
 	rm -rf build

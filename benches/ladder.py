@@ -209,6 +209,10 @@ def bench_ac(env, options):
     report("atten20_db", measure.attenuation_db(freq, gain))
     print(f"code = {code}")
 
+    # report the untrimmed cutoff for the mismatch record
+    if cutoffs.get(START_CODE) is not None:
+        report(f"f3db_code{START_CODE}_mhz", cutoffs[START_CODE] / 1e6, 5)
+
 
 def bench_sweep(env, options):
     """Cutoff at every trim code, for the trim table of the datasheet."""

@@ -23,6 +23,7 @@ MODEL_SOURCES = [os.path.join(ROOT, "model", "almgyr_model.sv"), os.path.join(RO
 TESTBENCH = "almgyr_model_tb"
 NODES = ("n1", "n3", "n5", "n6", "c1", "c2", "c3")
 PASSIVE_PARAMETER = {node: f"C_{node.upper()}" for node in NODES}
+LEAD_PARAMETER = {node: f"R_{node.upper()}" for node in ("c1", "c2", "c3")}
 GYRATORS = (("n1", "n3", "c1"), ("n3", "n5", "c2"), ("n5", "n6", "c3"))
 BIAS_OUTPUTS = {"gyrator": ("ib_g1", "ib_g2", "ib_g3"), "termination": ("ib_s", "ib_l"), "follower": ("ib_out",)}
 PHASE_HZ = 10e6
@@ -33,6 +34,8 @@ AGREEMENT_PCT = 3.0
 NGSPICE_TIMEOUT_S = 300
 MODEL_TIMEOUT_S = 900
 ADC_LOAD = "XCadc out_f 0 cap_cmim w=36.46u l=36.46u"
+LEAD_GATE = "bn_lead"
+LEAD_NODES = ("c1", "c2", "c3")
 RECORD_COLUMNS = 5
 
 
@@ -76,27 +79,27 @@ def instance(line):
 
 
 def ladder_netlist(top_path, gyrator_path):
-    """Passive elements on each ladder node, the gyrator wiring and the bias outputs of the top level."""
+    """Passive elements on each ladder node, the gyrator wiring and the bias outputs of the top level.
+
+    A gyrator capacitor may return to vss through a lead device: an nmos from its bottom plate to vss
+    with its gate on the gyrator's bias line. The bottom plate then belongs to the passives of the
+    capacitor node, and the gate is renamed to LEAD_GATE, which the block run biases.
+    """
     top = subckt_lines(top_path, "almgyr")
     gyrator = subckt_lines(gyrator_path, "gyrator")
     ports = gyrator[0].split()[2:]
     passives = {node: [] for node in NODES}
-    gyrators, bias = [], None
+    gyrators, bias, bias_lines = [], None, set()
+    elements = []
     for line in top[1:]:
         if not line.upper().startswith("X"):
             continue
         name, nodes, cell, parameters = instance(line)
-        if cell in ("cap_cmim", "cparasitic"):
-            touched = [node for node in nodes if node in NODES]
-            if touched and sorted(nodes) != sorted([touched[0], "vss"]):
-                raise ModelError(f"{name}: the model takes capacitors from a ladder node to vss only")
-            if touched:
-                passives[touched[0]].append(" ".join([name, touched[0], "0", cell] + parameters))
-        elif cell == "holdsw" and len(nodes) == 6 and nodes[2] in NODES:
-            passives[nodes[2]].append(" ".join([name, "vdd", "0", nodes[2], "vret_p", "0", "vdd", cell]))
-        elif cell == "gyrator":
+        if cell == "gyrator":
             mapping = dict(zip(ports, nodes))
             gyrators.append((mapping["a"], mapping["b"], mapping["c"]))
+            if "bn" in mapping:
+                bias_lines.add(mapping["bn"])
             for inner in gyrator[1:]:
                 if not inner.upper().startswith("X"):
                     continue
@@ -109,10 +112,50 @@ def ladder_netlist(top_path, gyrator_path):
                         " ".join([f"{name}_{inner_name}", mapping["c"], "0", inner_cell] + inner_parameters))
         elif cell == "bias":
             bias = nodes
+        else:
+            elements.append((name, nodes, cell, parameters))
+
+    # find the bottom plates of capacitors that do not return to vss
+    plates = {}
+    for name, nodes, cell, parameters in elements:
+        if cell == "cap_cmim":
+            touched = [node for node in nodes if node in NODES]
+            others = [node for node in nodes if node not in NODES]
+            if touched and others and others[0] != "vss":
+                if touched[0] not in ("c1", "c2", "c3") or others[0] in plates:
+                    raise ModelError(f"{name}: the model takes a lead only on a gyrator capacitor")
+                plates[others[0]] = touched[0]
+
+    def local(node):
+        return {"vss": "0"}.get(node, node)
+
+    for name, nodes, cell, parameters in elements:
+        on_plate = [node for node in nodes if node in plates]
+        if cell in ("cap_cmim", "cparasitic"):
+            touched = [node for node in nodes if node in NODES]
+            if touched and on_plate:
+                passives[touched[0]].append(" ".join([name] + [local(node) for node in nodes] + [cell] + parameters))
+            elif touched:
+                if sorted(nodes) != sorted([touched[0], "vss"]):
+                    raise ModelError(f"{name}: the model takes capacitors from a ladder node to vss only")
+                passives[touched[0]].append(" ".join([name, touched[0], "0", cell] + parameters))
+            elif on_plate:
+                if sorted(nodes) != sorted([on_plate[0], "vss"]):
+                    raise ModelError(f"{name}: unexpected capacitor on the bottom plate {on_plate[0]}")
+                passives[plates[on_plate[0]]].append(" ".join([name, on_plate[0], "0", cell] + parameters))
+        elif cell == "sg13_hv_nmos" and on_plate:
+            drain, gate, source, body = nodes
+            if drain not in plates or (source, body) != ("vss", "vss") or gate not in bias_lines:
+                raise ModelError(f"{name}: a lead device must run from a bottom plate to vss, gated by a gyrator bias line")
+            passives[plates[drain]].append(" ".join([name, drain, LEAD_GATE, "0", "0", cell] + parameters))
+        elif on_plate:
+            raise ModelError(f"{name}: unexpected {cell} on the bottom plate {on_plate[0]}")
+        elif cell == "holdsw" and len(nodes) == 6 and nodes[2] in NODES:
+            passives[nodes[2]].append(" ".join([name, "vdd", "0", nodes[2], "vret_p", "0", "vdd", cell]))
     if tuple(gyrators) != GYRATORS:
         raise ModelError(f"the ladder's gyrators {gyrators} differ from the model's {list(GYRATORS)}")
-    if bias is None or len(bias) != 18:
-        raise ModelError("the top level has no bias instance with eight outputs")
+    if bias is None or len(bias) != 20:
+        raise ModelError("the top level has no bias instance with eight outputs and its servo pair")
     return passives, bias
 
 
@@ -130,7 +173,7 @@ def spice_header(env, title):
 def bias_deck(env, code, bias_nodes):
     """Bias cell at a trim code, each output into the pmos diode of a local mirror."""
     vdd = float(env["SIGNOFF_VDD"])
-    outputs = bias_nodes[10:]
+    outputs = bias_nodes[10:18]
     lines = spice_header(env, f"almgyr model bias run, code {code}")
     lines += [
         "",
@@ -144,7 +187,7 @@ def bias_deck(env, code, bias_nodes):
         level = (code >> bit) & 1
         lines += [f"Vt{bit} t{bit}_s 0 {level * vdd}", f"Rt{bit} t{bit}_s t{bit} 1k",
                   f"Vt{bit}n t{bit}n_s 0 {(1 - level) * vdd}", f"Rt{bit}n t{bit}n_s t{bit}n 1k"]
-    lines += ["", "Xbias vdd 0 en en_n t0 t1 t2 t0n t1n t2n " + " ".join(outputs) + " bias", ""]
+    lines += ["", "Xbias vdd 0 en en_n t0 t1 t2 t0n t1n t2n " + " ".join(outputs) + " servo servo bias", ""]
     for net in outputs:
         lines += [f"Vm_{net} {net} m_{net} 0", f"Xload_{net} vdd 0 m_{net} bn_{net} biasmir"]
     lines += ["", ".control", "tran 2n 3u"]
@@ -175,7 +218,7 @@ def read_echoes(path, names):
 
 def bias_currents(env, code, bias_nodes):
     """Reference current of each class of vdta at the code, in amperes."""
-    outputs = bias_nodes[10:]
+    outputs = bias_nodes[10:18]
     ladder.run_ngspice(bias_deck(env, code, bias_nodes), "model_bias", NGSPICE_TIMEOUT_S)
     log = os.path.join(env["SIGNOFF_DIR"], "model_bias.log")
     currents = read_echoes(log, [f"{net}_ua" for net in outputs])
@@ -239,7 +282,10 @@ def block_deck(env, currents, passives):
               ADC_LOAD,
               "XCw_f out_f 0 cparasitic c=20f"]
 
-    lines += ["", "* ladder node passives, hold switches open", f"Vret_p vret_p 0 {vm}"]
+    lines += ["", "* ladder node passives, hold switches open, lead devices on a gyrator's bias line",
+              f"Vret_p vret_p 0 {vm}",
+              f"Ib_lead bp_lead 0 {currents['gyrator']:.6e}",
+              f"Xmir_lead vdd 0 bp_lead {LEAD_GATE} biasmir"]
     for node in NODES:
         lines.append(f"Vnode_{node} {node} 0 dc {vm} ac 1")
         lines += passives[node]
@@ -324,9 +370,19 @@ def block_parameters(freq, values):
     notes["follower_gain"] = abs(gain[low])
 
     # ladder node passives
+    # A gyrator capacitor node is taken as a series resistance and capacitance that match its
+    # admittance at PHASE_HZ, which folds the parallel wire and switch loads into the lead.
     for node in NODES:
-        capacitance = -vectors[f"i(Vnode_{node})"][high].imag / omega
-        parameters[PASSIVE_PARAMETER[node]] = positive(f"passives on {node}", capacitance)
+        admittance_node = -vectors[f"i(Vnode_{node})"][high]
+        if node in LEAD_NODES:
+            impedance = 1 / admittance_node
+            parameters[PASSIVE_PARAMETER[node]] = positive(f"passives on {node}", -1 / (omega * impedance.imag))
+            resistance = float(impedance.real)
+            if resistance < 0:
+                raise ModelError(f"lead resistance on {node} is {resistance:.4g}, expected zero or more")
+            parameters[LEAD_PARAMETER[node]] = resistance
+        else:
+            parameters[PASSIVE_PARAMETER[node]] = positive(f"passives on {node}", admittance_node.imag / omega)
     return parameters, notes
 
 

@@ -7,7 +7,7 @@ Ven en_src 0 pwl(0 0 1u 0 1.003u {vdd})
 Ven_n en_n_src 0 pwl(0 {vdd} 1u {vdd} 1.003u 0)
 Ren en_src en 1k
 Ren_n en_n_src en_n 1k
-Xbias vdd 0 en en_n 0 0 vdd vdd vdd 0 spare1 spare2 spare3 spare4 spare5 spare6 spare7 ib bias
+Xbias vdd 0 en en_n 0 0 vdd vdd vdd 0 spare1 spare2 spare3 spare4 spare5 spare6 spare7 ib servo servo bias
 XLspare1 spare1 spare1 vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XLspare2 spare2 spare2 vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XLspare3 spare3 spare3 vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -17,7 +17,7 @@ Rt0n high t0n 1k
 Rt1n high t1n 1k
 Rt2n 0 t2n 1k
 
-Xbias vdd 0 en en_n t0 t1 t2 t0n t1n t2n ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 bias
+Xbias vdd 0 en en_n t0 t1 t2 t0n t1n t2n ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 servo servo bias
 
 * load every output with a pmos diode, ib1 through a current probe
 Vprobe vdd load1 0

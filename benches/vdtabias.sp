@@ -33,7 +33,7 @@ Rt0n t0n_src t0n 1k
 Rt1n t1n_src t1n 1k
 Rt2n t2n_src t2n 1k
 
-Xbias vdd_bias 0 en en_n t0 t1 t2 t0n t1n t2n ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 bias
+Xbias vdd_bias 0 en en_n t0 t1 t2 t0n t1n t2n ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 servo servo bias
 
 * load ib1 with a biasmir and the others with its diode
 Vib bp ib1 0
@@ -63,7 +63,7 @@ XCplate plate 0 cap_cmim w=50u l=50u
 
 * Start the operating point near the running state, because the loop is also at rest
 * with zero current. The transient checks that the operating point found the running state.
-.nodeset v(xbias.pgate)={vdd-1} v(xbias.ngate)=1.7 v(xbias.nmirror)=0.9 v(xbias.vcasc)={vdd-0.5}
+.nodeset v(xbias.pgate)={vdd-1} v(xbias.ngate)=1.7 v(servo)=0.9 v(xbias.vcasc)={vdd-0.5}
 
 .control
 save i(Vib) i(Vsupply) i(Vz) i(Vplate)

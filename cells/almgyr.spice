@@ -9,7 +9,7 @@ Xls_t1 vddd vdd vss t1 t1n tv1 tv1n lshift
 Xls_t2 vddd vdd vss t2 t2n tv2 tv2n lshift
 
 * bias and references
-Xbias vdd vss en en_n tv0 tv1 tv2 tv0n tv1n tv2n ib_g1 ib_g2 ib_g3 ib_s ib_l ib_c ib_ref ib_out bias
+Xbias vdd vss en en_n tv0 tv1 tv2 tv0n tv1n tv2n ib_g1 ib_g2 ib_g3 ib_s ib_l ib_c ib_ref ib_out bias_servo bias_servo bias
 Xref vdd vss en en_n ib_ref vmid vret vret refbuf
 Xterm in vret vss term50
 
@@ -26,15 +26,24 @@ Xvdta_m2 vdd vss vmid vc vc vdd vdd vmid bn_c ib_c vss vdd en en_n vdta
 Xvdta_c vdd vss vmid vc n1 vdd vdd vmid bn_c ib_c vss vdd en en_n vdta
 
 * ladder
-Xg1 vdd vss n1 n3 c1 vmid ib_g1 en en_n gyrator
-Xg2 vdd vss n3 n5 c2 vmid ib_g2 en en_n gyrator
-Xg3 vdd vss n5 n6 c3 vmid ib_g3 en en_n gyrator
+Xg1 vdd vss n1 n3 c1 vmid ib_g1 en en_n bn_g1 gyrator
+Xg2 vdd vss n3 n5 c2 vmid ib_g2 en en_n bn_g2 gyrator
+Xg3 vdd vss n5 n6 c3 vmid ib_g3 en en_n bn_g3 gyrator
 XC1 n1 vss cap_cmim w=22.56u l=22.56u ; 0.82 pF less 53 fF of vdta terminals, switch and wire
 XC3 n3 vss cap_cmim w=44.85u l=44.85u ; 3.07 pF less 45 fF
 XC5 n5 vss cap_cmim w=38.29u l=38.29u ; 2.25 pF less 45 fF
-XCg1 c1 vss cap_cmim w=38.32u l=38.32u ; 2.25 pF less 41 fF, 225 uH at 100 uS
-XCg2 c2 vss cap_cmim w=44.88u l=44.88u ; 3.07 pF less 41 fF, 307 uH
-XCg3 c3 vss cap_cmim w=22.74u l=22.74u ; 0.82 pF less 41 fF, 82 uH
+XCg1 c1 cb1 cap_cmim w=38.32u l=38.32u ; 2.25 pF less 41 fF, 225 uH at 100 uS
+XCg2 c2 cb2 cap_cmim w=44.88u l=44.88u ; 3.07 pF less 41 fF, 307 uH
+XCg3 c3 cb3 cap_cmim w=22.74u l=22.74u ; 0.82 pF less 41 fF, 82 uH
+
+* cancel the gyrators' excess phase
+* Each gyrator capacitor returns to vss through an nmos in triode whose gate sits on its gyrator's
+* bias line, so the lead zero RC moves with 1/gm of the bias diode. That follows the lag of the
+* vdta poles over corners and codes, where a poly resistor would move the wrong way. Each lead is
+* about 1 ns at tt, code 4 (a 1u/1u device reads 30 kohm there).
+XMlead1 cb1 bn_g1 vss vss sg13_hv_nmos w=68u l=1u ng=8 as=15.5p ad=12.9p ps=88.64u pd=71.04u ; 440 ohm with 2.25 pF
+XMlead2 cb2 bn_g2 vss vss sg13_hv_nmos w=92u l=1u ng=8 as=20.9p ad=17.5p ps=118.6u pd=95.04u ; 330 ohm with 3.07 pF
+XMlead3 cb3 bn_g3 vss vss sg13_hv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; 1.25 kohm with 0.82 pF
 
 * load termination
 Xmir_l vdd vss ib_l bn_l biasmir
@@ -61,6 +70,12 @@ XCw_n6 n6 vss cparasitic c=15f
 XCw_c1 c1 vss cparasitic c=10f
 XCw_c2 c2 vss cparasitic c=10f
 XCw_c3 c3 vss cparasitic c=10f
+XCw_cb1 cb1 vss cparasitic c=5f
+XCw_cb2 cb2 vss cparasitic c=5f
+XCw_cb3 cb3 vss cparasitic c=5f
+XCw_bn_g1 bn_g1 vss cparasitic c=5f
+XCw_bn_g2 bn_g2 vss cparasitic c=5f
+XCw_bn_g3 bn_g3 vss cparasitic c=5f
 XCw_vmid vmid vss cparasitic c=40f
 XCw_vret vret vss cparasitic c=40f
 XCw_vc vc vss cparasitic c=5f

@@ -1,12 +1,12 @@
 * constant-gm bias
-.subckt bias vdd vss en en_n t0 t1 t2 t0n t1n t2n ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8
+.subckt bias vdd vss en en_n t0 t1 t2 t0n t1n t2n ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 servo servo_fb
 
 * size the trim resistor
 * r4 is the loop resistance at code 4 and the only value to retune, since every length follows
 * from it. Each segment path holds one 10u/0.45u switch in either state, so the three
 * on-resistances (ron, typical) come out of the base and the code steps do not depend on them.
 * The effective width is w + 12 nm and each head adds 35 ohm at w=1u.
-.param r4=23.2k
+.param r4=37.8k
 .param ron=140
 .param rsheet=260
 .param rend=35
@@ -17,26 +17,36 @@
 .param lseg1={(0.15*r4-2*rend)*(wres+0.012u)/rsheet}
 .param lseg2={(0.30*r4-2*rend)*(wres+0.012u)/rsheet}
 
+* Every isolbox and every n-well of a bulk-at-source pmos has the size of the drawn device,
+* measured on the kit's Magic generators and checked clean with the kit's KLayout DRC. In um, an
+* isolbox is w = ng*(L+0.38)+4.12 by l = W/ng+4.28, and an n-well is ng*(L+0.38)+2.56 by W/ng+2.72.
+* Each n-well junction is a load from the kit's deep n-well diode figures, because signoff takes
+* no ddnwpsub device.
+
 * close the beta multiplier loop
 * Each side is a vdta quad branch, an nmos over a pmos with their sources joined and bulks at
-* the sources, so the loop holds the series gm of the quad, not that of a lone nmos, at 1/R
-* for K = 4. The pmos gates sit at vss and at rtop, which keeps the trim string next to vss.
+* the sources, so the loop holds the series gm of the quad, not that of a lone nmos, at 1.5/R
+* for K = 16. The pmos gates sit at vss and at rtop, which keeps the trim string next to vss.
+* K = 16 rather than 4 puts three quarters of the overdrive across R instead of half, and the
+* offsets of the loop devices then move gm 40% less.
 XMn1 ngate ngate source1 source1 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the vdta quad nmos
-XDiso1 source1 vdd vss isolbox w=6u l=3u
+XDiso1 source1 vdd vss isolbox w=5u l=8.28u
 XMp1 vss vss source1 source1 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; the vdta quad pmos
-XMn2 drain2 ngate source2 source2 sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; K = 4 in fingers of XMn1
-XDiso2 source2 vdd vss isolbox w=20u l=4u
-XMp2 rtop rtop source2 source2 sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; K = 4 in fingers of XMp1
+XCnwsource1 source1 vss cparasitic c=15.8f
+XMn2 drain2 ngate source2 source2 sg13_hv_nmos w=64u l=0.5u ng=16 as=14.4p ad=12.2p ps=94.6u pd=76.2u ; K = 16 in fingers of XMn1
+XDiso2 source2 vdd vss isolbox w=18.2u l=8.28u
+XMp2 rtop rtop source2 source2 sg13_hv_pmos w=160u l=0.5u ng=16 as=36p ad=30.4p ps=204.6u pd=166.1u ; K = 16 in fingers of XMp1
+XCnwsource2 source2 vss cparasitic c=55f
 XM3 pgate pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; long L keeps the copies insensitive to vdd
 XM4 ngate pgate vdd vdd sg13_hv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; three quarters, XMvc brings the rest
 
 * Hold the drain of XMn2 at ngate, the drain voltage of XMn1, so that drain-induced barrier
 * lowering cancels. XMvc runs at a quarter of the current in a quarter of the width of XMcas2
 * and returns its current into ngate, which is why XM4 supplies only three quarters.
-XMcas2 pgate vcasc drain2 drain2 sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XDiso3 drain2 vdd vss isolbox w=20u l=4u
-XMvc vcasc vcasc ngate ngate sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same density as XMcas2
-XDiso4 ngate vdd vss isolbox w=6u l=3u
+XMcas2 pgate vcasc drain2 drain2 sg13_hv_nmos w=64u l=0.5u ng=16 as=14.4p ad=12.2p ps=94.6u pd=76.2u
+XDiso3 drain2 vdd vss isolbox w=18.2u l=8.28u
+XMvc vcasc vcasc ngate ngate sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XDiso4 ngate vdd vss isolbox w=7.64u l=8.28u
 XM7 vcasc pgate vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a quarter of the loop current
 
 * trim the loop resistor
@@ -55,45 +65,78 @@ XMbyp2 rtrim2 t2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.6
 * set the replica inputs at mid-rail
 XMmidtop mid mid vdd vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 1 uA
 XMmidbot midlow midlow mid mid sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same device, so mid is vdd/2
+XCnwmid mid vss cparasitic c=29f
 XMmiden midlow en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* copy one output through a replica of biasmir and half a vdta first stage
+* copy one output through a replica of biasmir and two of half a vdta first stage
 * The followers of a vdta sit at large Vds and its quad devices at small Vds, so its quad
 * current is not a fixed multiple of ib (0.68 to 0.86 of it over the corners). The replica
-* repeats every device of that path at the same size and bias, and nmirror settles where the
-* replica branch carries the loop current. Every vdta on an output then runs its quad at the
-* current of XMn1, whose gm the loop holds.
-XMrout rbp nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as an output
+* repeats every device of that path at the same size and bias, down to the isolation and
+* n-well lines, and servo settles where the replica quads carry the loop current. Two follower
+* and quad copies share their nodes, so their mismatch averages, which halves its share of the
+* common gm error.
+XMrout rbp servo_fb vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as an output
 XMrdp rbp rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; the biasmir devices
 XMrcp rbn rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMrdn rbn rbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMrsp rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the vdta follower devices
-XMrfp vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMrsn rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrfn vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDiso5 rnd vdd vss isolbox w=4u l=3u
-XMrt rta rta vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; the vdta quad branch
-XMrqn rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XDiso6 rsa vdd vss isolbox w=6u l=3u
-XMrqp rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMrb rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMrcpu rpu en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; the vdta power-down clamps
-XMrcnd rnd en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* compare the replica branch with the loop current
-XMsrc nmirror pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; copy of XM3
-XMrcopy nmirror rba vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of XMrb
-XCcomp nmirror vss cap_cmim w=14u l=14u ; dominant pole of the replica loop, start-up stays monotonic
+* first follower and quad copy
+XMrsp1 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the vdta follower devices
+XMrfp1 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XCnwfp1 rpu vss cparasitic c=10.6f
+XMrsn1 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrfn1 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDifn1 rnd vdd vss isolbox w=5u l=6.28u
+XMrqn1 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the vdta quad branch
+XDiqn1 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp1 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XCnwqp1 rsa vss cparasitic c=15.8f
+XMrb1 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrcpu1 rpu en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; the vdta power-down clamps
+XMrcnd1 rnd en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* second follower and quad copy
+XMrsp2 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrfp2 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XCnwfp2 rpu vss cparasitic c=10.6f
+XMrsn2 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrfn2 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDifn2 rnd vdd vss isolbox w=5u l=6.28u
+XMrqn2 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDiqn2 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp2 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XCnwqp2 rsa vss cparasitic c=15.8f
+XMrb2 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrcpu2 rpu en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrcnd2 rnd en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* feed the replica quads from copies of the loop current
+* XMsrc1 and XMsrc2 supply twice the loop current straight into rta, and XMcg passes what the
+* quads do not take into servo, so no nmos mirror stands between the two currents. XMcg holds
+* rta where the vdta's diode XMt1a holds its quad drain, from a diode copy XMrt at the loop
+* current and a stacked diode XMcgb at the density of XMcg. The stack takes its current from the
+* loop, not from the replica, which would leave a second state with servo low and XMcg off.
+XMsrc1 rta pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; copy of XM3
+XMsrc2 rta pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; copy of XM3
+XMcg servo vbp rta vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; runs at the XMsink current
+XMrt rtg rtg vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; the vdta quad diode
+XMcgb vbp vbp rtg vdd sg13_hv_pmos w=8u l=1u ng=8 as=1.92p ad=1.92p ps=12.48u pd=12.48u ; XMcg's density at the loop current
+XMtbn vbp ngate tbs tbs sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of XMn1, so the stack runs at the loop current
+XDiso11 tbs vdd vss isolbox w=5u l=8.28u
+XMtbp vss vss tbs tbs sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; copy of XMp1
+XCnwtbs tbs vss cparasitic c=15.8f
+XMsink servo rba vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeps XMcg on
+XCcomp servo vss cap_cmim w=14u l=14u ; dominant pole of the replica servo, start-up stays monotonic
 
 * copy the current to the outputs
-XMout1 ib1 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; L=4u, so the copies move 2.4% from 1.0 V to 2.8 V
-XMout2 ib2 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMout3 ib3 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMout4 ib4 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMout5 ib5 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMout6 ib6 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMout7 ib7 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMout8 ib8 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout1 ib1 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; L=4u, so the copies move 2.4% from 1.0 V to 2.8 V
+XMout2 ib2 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout3 ib3 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout4 ib4 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout5 ib5 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout6 ib6 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout7 ib7 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout8 ib8 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * kick the loop from zero current
 * start is preset high while en is low and held there by XMpullup. With en high, XMkick pulls
@@ -103,10 +146,11 @@ XMout8 ib8 nmirror vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.6
 XMpreset start en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpullup start start_n vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 2 uA, half the lowest loop current (4 uA at ss_cold, code 0)
 XMsense sensed ngate senses senses sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of XMn1, idle once start is low
-XDiso7 senses vdd vss isolbox w=6u l=3u
+XDiso7 senses vdd vss isolbox w=5u l=8.28u
 XMsensep vss vss senses senses sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; copy of XMp1
+XCnwsenses senses vss cparasitic c=15.8f
 XMsensec start vcasc sensed sensed sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XDiso8 sensed vdd vss isolbox w=6u l=3u
+XDiso8 sensed vdd vss isolbox w=5u l=8.28u
 XMinvp start_n start vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMinvn start_n start vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMkick pgate start kick vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L limits the kick current
@@ -120,7 +164,7 @@ XCstart_n start_n vss cap_cmim w=5u l=5u
 * clamp the gate lines in power-down
 XMclamp1 pgate en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMclamp2 ngate en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMclamp3 nmirror en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMclamp3 servo en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMclamp4 vcasc en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * add wire loads
@@ -143,10 +187,14 @@ XCw_rbp rbp vss cparasitic c=2f
 XCw_rbn rbn vss cparasitic c=2f
 XCw_rpu rpu vss cparasitic c=1f
 XCw_rnd rnd vss cparasitic c=1f
-XCw_rta rta vss cparasitic c=1f
+XCw_rta rta vss cparasitic c=2f
+XCw_rtg rtg vss cparasitic c=1f
+XCw_vbp vbp vss cparasitic c=1f
+XCw_tbs tbs vss cparasitic c=1f
 XCw_rsa rsa vss cparasitic c=1f
 XCw_rba rba vss cparasitic c=1f
-XCw_nmirror nmirror vss cparasitic c=5f
+XCw_servo servo vss cparasitic c=5f
+XCw_servo_fb servo_fb vss cparasitic c=1f
 XCw_start start vss cparasitic c=1f
 XCw_sensed sensed vss cparasitic c=1f
 XCw_senses senses vss cparasitic c=1f

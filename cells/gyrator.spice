@@ -1,5 +1,5 @@
 * floating gyrator core
-.subckt gyrator vdd vss a b c vr ib en en_n
+.subckt gyrator vdd vss a b c vr ib en en_n bn
 
 * local bias
 Xmirror vdd vss ib bn biasmir

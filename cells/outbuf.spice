@@ -7,6 +7,7 @@ XMsource out ib vdd vdd sg13_hv_pmos w=96u l=1u ng=12 as=20.64p ad=18.24p ps=117
 
 * follow vin
 XMfollow vss vin out out sg13_hv_pmos w=140u l=0.4u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u ; own n-well, widest that keeps the input under 30 fF
+XCnwell out vss cparasitic c=24.4f ; junction of its own 13.48 x 12.72 um n-well at 2.45 V, from the kit deep n-well diode
 
 * add wire loads
 XCw_ib ib vss cparasitic c=3f

@@ -15,7 +15,7 @@ XMnsp bp nb vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 * sense fb against the amplifier reference
 XM1 d1 fb tail tail sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; gm 300 uS at 15 uA for the output impedance
 XM2 x vamp tail tail sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XDiso_pair tail vdd vss isolbox w=24u l=14u ; bulk at the tail keeps 0.76 V on the tail at ss_cold
+XDiso_pair tail vdd vss isolbox w=26.2u l=14.28u ; bulk at the tail keeps 0.76 V on the tail at ss_cold, drawn size of both pairs in one deep n-well
 XM3 d1 d1 vdd vdd sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; kept small for a high mirror pole
 XM4 x d1 vdd vdd sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 

@@ -33,6 +33,11 @@ module almgyr_model #(
     parameter real C_C2 = 3.07e-12,
     parameter real C_C3 = 0.82e-12,
 
+    // lead resistance in series with each gyrator capacitor (ohms)
+    parameter real R_C1 = 0.0,
+    parameter real R_C2 = 0.0,
+    parameter real R_C3 = 0.0,
+
     // output follower
     parameter real C_IN_OUT = 0.0,
     parameter real TAU_OUT  = 0.0,
@@ -69,12 +74,20 @@ module almgyr_model #(
     localparam real GT_N6 = GO_Z + GO_T;
     localparam real GT_C  = 2.0 * GO_X;
 
+    // lead of each gyrator capacitor node
+    // The vdta loads on a capacitor node are folded into its series branch with the lead time
+    // constant of the drawn capacitor kept, so the node carries no capacitance of its own.
+    localparam real RL_C1 = R_C1 * C_C1 / CT_C1;
+    localparam real RL_C2 = R_C2 * C_C2 / CT_C2;
+    localparam real RL_C3 = R_C3 * C_C3 / CT_C3;
+
     localparam real STEP_NS = STEP * 1e9;
     localparam bit  ALGEBRAIC = TAU1 <= 0.0 || TAU2 <= 0.0 || TAU_T <= 0.0 || TAU_OUT <= 0.0 || CT_N6 <= 0.0;
 
     // states: node voltages, lagged transconductor currents and the follower output
-    // l2, l4 and l6 are the gyrator inductor currents, g1 to g3 the stage-2 currents into the
-    // gyrator capacitors, rs and rl the termination currents.
+    // c1 to c3 are the voltages across the gyrator capacitors, l2, l4 and l6 the gyrator inductor
+    // currents, g1 to g3 the stage-2 currents into the gyrator capacitors, rs and rl the
+    // termination currents.
 `define ALMGYR_STATES(M) M(n1) M(n3) M(n5) M(n6) M(c1) M(c2) M(c3) \
     M(l2) M(l4) M(l6) M(g1) M(g2) M(g3) M(rs) M(rl) M(out)
 `define ALMGYR_DECLARE(x) real state_``x = 0.0, probe_``x, rate_``x, sum_``x;
@@ -88,24 +101,11 @@ module almgyr_model #(
 
     `ALMGYR_STATES(`ALMGYR_DECLARE)
     real drive;
+    real node_c1, node_c2, node_c3;
 
     // state equations, rate from probe
     // A zero time constant makes a transconductor current follow its target at once.
     task derive;
-        // gyrator inductor currents, n1 to n3, n3 to n5, n5 to n6
-        if (TAU1 > 0.0) begin
-            rate_l2 = (GM1 * probe_c1 - probe_l2) / TAU1;
-            rate_l4 = (GM1 * probe_c2 - probe_l4) / TAU1;
-            rate_l6 = (GM1 * probe_c3 - probe_l6) / TAU1;
-        end else begin
-            probe_l2 = GM1 * probe_c1;
-            probe_l4 = GM1 * probe_c2;
-            probe_l6 = GM1 * probe_c3;
-        end
-
-        // With no capacitance on n6 the load termination sets v(n6) directly.
-        if (CT_N6 <= 0.0) probe_n6 = probe_l6 / (GM_T + GT_N6);
-
         // stage-2 currents into the gyrator capacitors
         if (TAU2 > 0.0) begin
             rate_g1 = (GM2 * (probe_n1 - probe_n3) - probe_g1) / TAU2;
@@ -116,6 +116,25 @@ module almgyr_model #(
             probe_g2 = GM2 * (probe_n3 - probe_n5);
             probe_g3 = GM2 * (probe_n5 - probe_n6);
         end
+
+        // capacitor node voltages, v = v(C) + R(i - G v)
+        node_c1 = (probe_c1 + RL_C1 * probe_g1) / (1.0 + RL_C1 * GT_C);
+        node_c2 = (probe_c2 + RL_C2 * probe_g2) / (1.0 + RL_C2 * GT_C);
+        node_c3 = (probe_c3 + RL_C3 * probe_g3) / (1.0 + RL_C3 * GT_C);
+
+        // gyrator inductor currents, n1 to n3, n3 to n5, n5 to n6
+        if (TAU1 > 0.0) begin
+            rate_l2 = (GM1 * node_c1 - probe_l2) / TAU1;
+            rate_l4 = (GM1 * node_c2 - probe_l4) / TAU1;
+            rate_l6 = (GM1 * node_c3 - probe_l6) / TAU1;
+        end else begin
+            probe_l2 = GM1 * node_c1;
+            probe_l4 = GM1 * node_c2;
+            probe_l6 = GM1 * node_c3;
+        end
+
+        // With no capacitance on n6 the load termination sets v(n6) directly.
+        if (CT_N6 <= 0.0) probe_n6 = probe_l6 / (GM_T + GT_N6);
 
         // terminations
         // The vret cancellation is taken as ideal, so vdta_s sees half the generator voltage
@@ -132,9 +151,9 @@ module almgyr_model #(
         rate_n1 = (probe_rs - probe_l2 - GT_N1 * probe_n1) / CT_N1;
         rate_n3 = (probe_l2 - probe_l4 - GT_N3 * probe_n3) / CT_N3;
         rate_n5 = (probe_l4 - probe_l6 - GT_N5 * probe_n5) / CT_N5;
-        rate_c1 = (probe_g1 - GT_C * probe_c1) / CT_C1;
-        rate_c2 = (probe_g2 - GT_C * probe_c2) / CT_C2;
-        rate_c3 = (probe_g3 - GT_C * probe_c3) / CT_C3;
+        rate_c1 = (probe_g1 - GT_C * node_c1) / CT_C1;
+        rate_c2 = (probe_g2 - GT_C * node_c2) / CT_C2;
+        rate_c3 = (probe_g3 - GT_C * node_c3) / CT_C3;
         if (CT_N6 > 0.0) rate_n6 = (probe_l6 - probe_rl - GT_N6 * probe_n6) / CT_N6;
 
         // unity-gain follower with its pole
@@ -177,6 +196,8 @@ module almgyr_model #(
         if (STEP <= 0.0) $fatal(1, "almgyr_model: STEP must be positive");
         if (CT_N1 <= 0.0 || CT_N3 <= 0.0 || CT_N5 <= 0.0 || CT_C1 <= 0.0 || CT_C2 <= 0.0 || CT_C3 <= 0.0)
             $fatal(1, "almgyr_model: every node but n6 needs capacitance");
+        if (R_C1 < 0.0 || R_C2 < 0.0 || R_C3 < 0.0)
+            $fatal(1, "almgyr_model: a lead resistance can't be negative");
         if (CT_N6 <= 0.0 && (TAU_T > 0.0 || TAU1 > 0.0))
             $fatal(1, "almgyr_model: n6 needs capacitance when the transconductors have a pole");
     end
@@ -190,13 +211,17 @@ module almgyr_model #(
             drive = vg;
             advance;
         end
+
+        // take the capacitor node voltages at the new point
+        `ALMGYR_STATES(`ALMGYR_START)
+        derive;
         n1  = state_n1;
         n3  = state_n3;
         n5  = state_n5;
         n6  = state_n6;
-        c1  = state_c1;
-        c2  = state_c2;
-        c3  = state_c3;
+        c1  = node_c1;
+        c2  = node_c2;
+        c3  = node_c3;
         out = state_out;
     end
 

@@ -24,6 +24,9 @@ module almgyr_model_tb #(
     parameter real C_C1     = 2.25e-12,
     parameter real C_C2     = 3.07e-12,
     parameter real C_C3     = 0.82e-12,
+    parameter real R_C1     = 0.0,
+    parameter real R_C2     = 0.0,
+    parameter real R_C3     = 0.0,
     parameter real C_IN_OUT = 0.0,
     parameter real TAU_OUT  = 0.0,
     parameter real STEP     = 0.1e-9
@@ -46,7 +49,7 @@ module almgyr_model_tb #(
         .GO_Z(GO_Z), .GO_X(GO_X), .C_Z(C_Z), .C_X(C_X), .C_P(C_P),
         .GM_T(GM_T), .TAU_T(TAU_T), .GO_T(GO_T), .C_ZT(C_ZT), .C_NT(C_NT),
         .C_N1(C_N1), .C_N3(C_N3), .C_N5(C_N5), .C_N6(C_N6),
-        .C_C1(C_C1), .C_C2(C_C2), .C_C3(C_C3),
+        .C_C1(C_C1), .C_C2(C_C2), .C_C3(C_C3), .R_C1(R_C1), .R_C2(R_C2), .R_C3(R_C3),
         .C_IN_OUT(C_IN_OUT), .TAU_OUT(TAU_OUT), .STEP(STEP)
     ) dut (
         .en(en), .vg(vg),
