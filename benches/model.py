@@ -190,7 +190,9 @@ def bias_deck(env, code, bias_nodes):
     lines += ["", "Xbias vdd 0 en en_n t0 t1 t2 t0n t1n t2n " + " ".join(outputs) + " servo servo bias", ""]
     for net in outputs:
         lines += [f"Vm_{net} {net} m_{net} 0", f"Xload_{net} vdd 0 m_{net} bn_{net} biasmir"]
-    lines += ["", ".control", "tran 2n 3u"]
+    # Start from zero with a shunt on every node, because at ss_cold the operating point stalls on
+    # the isolbox diodes of the bias.
+    lines += ["", ".options rshunt=1e12", ".control", "tran 2n 3u uic"]
     for net in outputs:
         lines += [f"let {net} = 1", f"meas tran {net} avg i(Vm_{net}) from=2.5u to=3u",
                   f"let {net}_ua = -{net} * 1e6", f'echo "{net}_ua = $&{net}_ua"']
@@ -237,6 +239,7 @@ VDTA_RUNS = {
     "gn": ("gyrator", "n"),
     "gz": ("gyrator", "z"),
     "gx": ("gyrator", "xp"),
+    "gs": ("gyrator", "sn"),
     "tp": ("termination", "p"),
     "tn": ("termination", "n"),
     "tz": ("termination", "z"),
@@ -264,16 +267,23 @@ def block_deck(env, currents, passives):
         ib = currents[configuration]
         lines += ["", f"* vdta, {configuration}, {driven} driven",
                   f"Ib_{run} bp_{run} 0 {ib:.6e}", f"Xmir_{run} vdd 0 bp_{run} bn_{run} biasmir"]
-        for terminal in VDTA_TERMINALS:
+        terminals = VDTA_TERMINALS if configuration == "termination" else VDTA_TERMINALS[:4]
+        if driven == "sn":
+            terminals = terminals + ("sn",)
+        for terminal in terminals:
             ac = " ac 1" if terminal == driven else ""
             lines.append(f"V{terminal}_{run} {terminal}_{run} 0 dc {vm}{ac}")
         lines.append(f"Vr_{run} r_{run} 0 {vm}")
+
+        # Stage 2 of a gyrator vdta senses its own z against the reference, as in vdta a, or the
+        # reference against sn, as vdta b does with its z.
         if configuration == "gyrator":
-            stage2 = f"bn_{run} bp_{run}"
+            stage2 = f"r_{run} sn_{run}" if driven == "sn" else f"z_{run} r_{run}"
+            lines.append(f"X_{run} vdd 0 p_{run} n_{run} z_{run} {stage2} xp_{run} "
+                         f"bn_{run} bp_{run} bn_{run} bp_{run} vdd 0 vdta_single")
         else:
-            stage2 = "0 vdd"
-        nodes = " ".join(f"{terminal}_{run}" for terminal in VDTA_TERMINALS)
-        lines.append(f"X_{run} vdd 0 {nodes} r_{run} bn_{run} bp_{run} {stage2} vdd 0 vdta")
+            nodes = " ".join(f"{terminal}_{run}" for terminal in terminals)
+            lines.append(f"X_{run} vdd 0 {nodes} r_{run} bn_{run} bp_{run} 0 vdd vdd 0 vdta")
 
     lines += ["", "* output follower into the ADC load",
               f"Ib_f ib_f 0 {currents['follower']:.6e}",
@@ -338,12 +348,20 @@ def block_parameters(freq, values):
         return -vectors[f"i(V{terminal}_{run})"]
 
     # gyrator vdta
+    # Vdta a drives stage 1 at n and stage 2 at sp, vdta b at p and sn, so each lag is the mean of
+    # the two ways in.
     gm1 = vectors["i(Vz_gp)"]
     gm2 = vectors["i(Vxp_gz)"]
     parameters["GM1"] = positive("gm1", gm1[low].real)
     parameters["GM2"] = positive("gm2", gm2[low].real)
-    notes["gm1_phase_deg"], parameters["TAU1"] = lag(gm1, freq)
-    notes["gm2_phase_deg"], parameters["TAU2"] = lag(gm2, freq)
+    positive("gm1 from n", -vectors["i(Vz_gn)"][low].real)
+    positive("gm2 from sn", -vectors["i(Vxp_gs)"][low].real)
+    notes["gm1_p_phase_deg"], tau1_p = lag(gm1, freq)
+    notes["gm1_n_phase_deg"], tau1_n = lag(vectors["i(Vz_gn)"], freq)
+    notes["gm2_sp_phase_deg"], tau2_sp = lag(gm2, freq)
+    notes["gm2_sn_phase_deg"], tau2_sn = lag(vectors["i(Vxp_gs)"], freq)
+    parameters["TAU1"] = (tau1_p + tau1_n) / 2
+    parameters["TAU2"] = (tau2_sp + tau2_sn) / 2
     parameters["GO_Z"] = positive("go_z", admittance("gz", "z")[low].real)
     parameters["GO_X"] = positive("go_x", admittance("gx", "xp")[low].real)
     parameters["C_Z"] = positive("c_z", admittance("gz", "z")[high].imag / omega)
@@ -355,7 +373,10 @@ def block_parameters(freq, values):
     # termination vdta
     gmt = vectors["i(Vz_tp)"]
     parameters["GM_T"] = positive("gm_t", gmt[low].real)
-    notes["gmt_phase_deg"], parameters["TAU_T"] = lag(gmt, freq)
+    positive("gm_t from n", -vectors["i(Vz_tn)"][low].real)
+    notes["gmt_p_phase_deg"], taut_p = lag(gmt, freq)
+    notes["gmt_n_phase_deg"], taut_n = lag(vectors["i(Vz_tn)"], freq)
+    parameters["TAU_T"] = (taut_p + taut_n) / 2
     parameters["GO_T"] = positive("go_t", admittance("tz", "z")[low].real)
     parameters["C_ZT"] = positive("c_zt", admittance("tz", "z")[high].imag / omega)
     parameters["C_NT"] = positive("c_nt", admittance("tn", "n")[high].imag / omega)

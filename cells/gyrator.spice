@@ -5,12 +5,10 @@
 Xmirror vdd vss ib bn biasmir
 
 * vdta a senses node a and returns -gm*v(c) into it
-Xa vdd vss vr c a c vdd vr bn ib bn ib en en_n vdta
+Xa vdd vss vr c a a vr c bn ib bn ib en en_n vdta_single
 
 * vdta b senses node b and returns +gm*v(c) into it
-Xb vdd vss c vr b vdd c vr bn ib bn ib en en_n vdta
-
-* The spare x output of each vdta goes to vdd, where its pmos copy sits at zero Vds and its nmos copy draws only its quiescent current.
+Xb vdd vss c vr b vr b c bn ib bn ib en en_n vdta_single
 
 XCw_c c vss cparasitic c=5f
 .ends gyrator

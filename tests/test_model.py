@@ -239,6 +239,7 @@ def block_responses(values):
         "i(Vn_gn)": -s * values["C_P"], "i(Vz_gn)": -values["GM1"] * pole(values["TAU1"]), "i(Vxp_gn)": zero,
         "i(Vz_gz)": -(values["GO_Z"] + s * values["C_Z"]), "i(Vxp_gz)": values["GM2"] * pole(values["TAU2"]),
         "i(Vxp_gx)": -(values["GO_X"] + s * values["C_X"]), "i(Vz_gx)": zero,
+        "i(Vsn_gs)": -s * values["C_P"], "i(Vz_gs)": zero, "i(Vxp_gs)": -values["GM2"] * pole(values["TAU2"]),
         "i(Vp_tp)": -s * 1e-15, "i(Vz_tp)": values["GM_T"] * pole(values["TAU_T"]), "i(Vxp_tp)": zero,
         "i(Vn_tn)": -s * values["C_NT"], "i(Vz_tn)": -values["GM_T"] * pole(values["TAU_T"]), "i(Vxp_tn)": zero,
         "i(Vz_tz)": -(values["GO_T"] + s * values["C_ZT"]), "i(Vxp_tz)": zero,
@@ -256,13 +257,24 @@ def test_block_parameters_of_known_blocks():
     freq, values = block_responses(BLOCKS)
     parameters, notes = model.block_parameters(freq, values)
     assert parameters == pytest.approx(BLOCKS, rel=2e-3)
-    assert notes["gm1_phase_deg"] == pytest.approx(math.degrees(math.atan(2 * math.pi * 1e7 * 0.6e-9)), rel=2e-3)
+    assert notes["gm1_p_phase_deg"] == pytest.approx(math.degrees(math.atan(2 * math.pi * 1e7 * 0.6e-9)), rel=2e-3)
 
 
 def test_block_parameters_see_a_doubled_pole():
     freq, values = block_responses(dict(BLOCKS, TAU1=1.2e-9))
     parameters, _ = model.block_parameters(freq, values)
     assert parameters["TAU1"] == pytest.approx(1.2e-9, rel=2e-3)
+
+
+def test_block_lags_take_the_mean_of_both_inputs():
+    freq, values = block_responses(BLOCKS)
+    vectors = dict(zip(model.block_traces(), values))
+    s = 2j * math.pi * freq
+    vectors["i(Vz_gn)"] = -BLOCKS["GM1"] / (1 + s * 1.0e-9)
+    vectors["i(Vxp_gs)"] = -BLOCKS["GM2"] / (1 + s * 0.1e-9)
+    parameters, _ = model.block_parameters(freq, [vectors[name] for name in model.block_traces()])
+    assert parameters["TAU1"] == pytest.approx((0.6e-9 + 1.0e-9) / 2, rel=2e-3)
+    assert parameters["TAU2"] == pytest.approx((0.5e-9 + 0.1e-9) / 2, rel=2e-3)
 
 
 def test_block_parameters_catch_a_sign():
