@@ -6,7 +6,7 @@
 * from it. Each segment path holds one 10u/0.45u switch in either state, so the three
 * on-resistances (ron, typical) come out of the base and the code steps do not depend on them.
 * The effective width is w + 12 nm and each head adds 35 ohm at w=1u.
-.param r4=38.3k
+.param r4=38.1k
 .param ron=140
 .param rsheet=260
 .param rend=35

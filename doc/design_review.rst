@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and again with the cases of a second reading of the plan. Each finding below names its failing case, how serious it is, the fix that the design carries, and the test or run that covers it. A run named here is a bench of ``signoff/almgyr.toml`` unless the table says otherwise.
+The plan was reviewed against the specification before design work began, and again with the cases of a second reading of the plan. The landed first cut was then run beyond the three corners and reviewed as a netlist, and the plan for the next steps was read against it. Each finding below names its failing case, how serious it is, the fix that the design carries, and the test or run that covers it. A run named here is a bench of ``signoff/almgyr.toml`` unless the table says otherwise.
 
 First review
 ------------
@@ -78,3 +78,89 @@ Second review
      - minor
      - The band is 1% of the 100 mVpp full-scale output, 1 mV either side of the final level, for t_wake and the ready check.
      - wake at every corner, and the settling tests of the measurement code.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Mismatch at the corners. Every vdta takes its gm from the one bias loop and its replica, so the untrimmed cutoff spread with a sigma of 7.6% over 30 samples at tt, while ss_cold and ff_hot already sit on the end codes. At ff_hot two samples read 10.94 and 11.16 MHz on code 0.
+     - serious
+     - The replica servo compares the replica quad current with copies of the loop current through a common-gate device, with no nmos mirror between them, and its followers and quad are two averaged copies. The loop runs at K = 16. r4 centres the end codes of ss_cold and ff_hot. The sigma of 2% is not reached (see the notes on bias mismatch and on the mismatch record).
+     - ac mismatch rows f3db_mismatch, passband_deviation_mismatch and attenuation_20mhz_mismatch at tt, ss_cold and ff_hot; ``make mismatch`` (30 samples at tt).
+   * - C2
+     - Peaking from excess phase. 2.2 to 2.6 degrees a stage made the ladder peak near 7 MHz, 0.98 dB at ff_hot on code 0 and over 1 dB at a crossing and in two of 30 samples at tt.
+     - serious
+     - Each gyrator capacitor returns to vss through an nmos in triode on the gyrator's bias line, whose lead follows the lag over corners and codes (see the note on the gyrator capacitor lead).
+     - ac at every corner and mismatch sample; the crossing runs listed in the note on the gyrator capacitor lead.
+   * - C3
+     - The wake bench stops with 'timestep too small' at two crossings on the unbiased stage 2 of a single-stage vdta.
+     - serious
+     - Not fixed yet. The terminations still leave stage 2 of their vdta to leakage, and wake has not been run at the crossings.
+     - None yet.
+   * - C4
+     - The unused x output of each gyrator vdta drew about 93 uA in all.
+     - minor
+     - Each gyrator vdta is now vdta_single, with one output and separate stage-2 inputs, so vdta b takes the inverted output by swapping them. Power at tt fell by about 0.4 mW. The dependence of power on input level is not yet stated.
+     - thd (p_mw at tt).
+   * - C5
+     - Offsets add along the ladder and n6 rests 110 to 132 mV below vmid, so the hold precharges the ladder away from its running level.
+     - minor
+     - Not fixed yet.
+     - None yet.
+   * - C6
+     - The isolboxes of the schematic could not hold their devices. A drawable box adds about 1 degree of excess phase a stage that the schematic did not see.
+     - serious
+     - Every isolbox has the size at which it was drawn clean with the kit's generators and DRC (see the note on drawable isolation).
+     - vdta bench; ac at every corner.
+   * - C7
+     - No netlist carried the n-well junction of a bulk-at-source pmos.
+     - serious
+     - Each such well is loaded with its junction capacitance at the drawn well size, taken from the kit's deep n-well diode.
+     - vdta bench; ac at every corner.
+
+Review of the next steps
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Drawable isolboxes without compensation push dev_db at ff_hot over 1 dB, and a row once met fails CI when missed.
+     - serious
+     - The drawable parasitics landed in the same change as the capacitor lead.
+     - ac at every corner.
+   * - D2
+     - A resistance in series with a ladder capacitor was refused by the model bench's netlist reader.
+     - serious
+     - The model bench reads a lead device between a gyrator capacitor's bottom plate and vss, measures each capacitor node as a series resistance and capacitance, and the model carries them as R_C1 to R_C3.
+     - model at every corner; the planted fault vdta_c_inputs_swapped; tests/test_model.py (a known lag cancelled by its lead, a doubled lead, a negative lead, the netlist cases).
+   * - D3
+     - A plain poly resistor lead moves with the passives, against the lag.
+     - serious
+     - The lead is an nmos in triode whose resistance goes as 1/sqrt(mu I) of the gyrator's bias diode.
+     - ac at every corner and crossing.
+   * - D4
+     - A 'tool:' row keeps a release from being cut.
+     - serious
+     - No layout or 'tool:' row exists yet.
+     - None yet.
+   * - D5
+     - ``make test`` runs signoff on one configuration only.
+     - serious
+     - Not fixed yet. signoff/ holds one configuration, almgyr.toml.
+     - None yet.

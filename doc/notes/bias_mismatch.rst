@@ -8,3 +8,5 @@ The replica quad current no longer passes through an nmos mirror. Two copies of 
 The first version of the common-gate bias took its current from a copy of XMrb. At ss_cold the bias then rested with servo low, rba low, the stack off and the common gate off. The stack now takes its current from a composite copy of XMn1 and XMp1 on the loop's own gate line.
 
 The stab bench could not find an operating point at ss_cold with the three bias instances and the two refbuf instances in one deck, although each group on its own converges at once.
+
+The loop now runs at K = 16 (XMn2, XMp2 and XMcas2 in 16 fingers, XMvc in 4), which puts three quarters of the overdrive across the resistor instead of half, and r4 rose to keep gm. Over 30 samples at tt with the vdta and biasmir devices free of mismatch, the untrimmed cutoff of the whole filter spread by 3.3% at K = 16 against 4.4% at K = 4 (runs of the ac deck at code 4). Runs that also freed one group of bias devices split the 3.3% into about 2.4% from the loop core, 2.8% from the replica path and 0.7% from the output mirrors, each to within the noise of 30 samples. gm over corners did not move: the cutoff at code 4 stayed at 0.80 and 1.24 times its tt value at ss_cold and ff_hot.
