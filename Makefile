@@ -41,8 +41,10 @@ sweep:
 	done
 
 # ac bench over 30 mismatch samples at tt, with the untrimmed cutoff's spread
+# signoff sim exits non-zero while a row is missed (f3db_untrimmed_sigma stands in signoff/pending),
+# so its rows are printed and the record is still made; the script fails on a missing or garbled run
 mismatch:
-	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 30 --out build/mismatch
+	-$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 30 --out build/mismatch
 	$(PYTHON) scripts/mismatch.py build/mismatch/spec/ac
 
 clean:

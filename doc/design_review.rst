@@ -95,7 +95,7 @@ Review of the first cut
      - Mismatch at the corners. Every vdta takes its gm from the one bias loop and its replica, so the untrimmed cutoff spread with a sigma of 7.6% over 30 samples at tt, while ss_cold and ff_hot already sit on the end codes. At ff_hot two samples read 10.94 and 11.16 MHz on code 0.
      - serious
      - The replica servo compares the replica quad current with copies of the loop current through a common-gate device, with no nmos mirror between them, and its followers and quad are two averaged copies. The loop runs at K = 16. r4 centres the end codes of ss_cold and ff_hot. The sigma of 2% is not reached (see the notes on bias mismatch and on the mismatch record).
-     - ac mismatch rows f3db_mismatch, passband_deviation_mismatch and attenuation_20mhz_mismatch at tt, ss_cold and ff_hot; ``make mismatch`` (30 samples at tt).
+     - ac mismatch rows f3db_mismatch, passband_deviation_mismatch and attenuation_20mhz_mismatch at tt, ss_cold and ff_hot; the project row f3db_untrimmed_sigma (ten samples at tt, unmet, in signoff/pending with its three attempts); ``make mismatch`` (30 samples at tt).
    * - C2
      - Peaking from excess phase. 2.2 to 2.6 degrees a stage made the ladder peak near 7 MHz, 0.98 dB at ff_hot on code 0 and over 1 dB at a crossing and in two of 30 samples at tt.
      - serious

@@ -22,15 +22,15 @@ VDTA block bench
      - 90.9
      - 100 nominal
    * - excess phase of gm1 at 10 MHz (deg)
-     - 2.16
-     - 1.97
-     - 2.44
-     - at most 2
+     - 2.74
+     - 2.51
+     - 3.08
+     - at most 2 in the cell, or cancelled at the ladder
    * - excess phase of gm2, x+ and x- (deg)
-     - 2.13, 2.18
-     - 1.94, 2.00
-     - 2.41, 2.46
-     - at most 2
+     - 2.17, 3.31
+     - 1.92, 3.09
+     - 2.50, 3.65
+     - as gm1
    * - output resistance at z and x (kohm)
      - 373
      - 355
@@ -67,4 +67,4 @@ VDTA block bench
      - 124
      - 110 budgeted
 
-The excess phase misses the 2 degree rule by up to 0.46 degrees at tt and ff_hot, which stands open (see the note on VDTA excess phase). The quad branches carry 68 to 85% of the 10 uA that matched densities would give. In the filter the bias servoes the quad current through a replica instead (see the note on transconductance tracking). The node capacitances set the corrections of the drawn ladder capacitors in cells/almgyr.spice.
+These figures include the isolboxes and n-well junctions at their drawn sizes. The excess phase is over the 2 degree rule in the cell, and the lead of each gyrator capacitor cancels it at the ladder (see the notes on VDTA excess phase and on the gyrator capacitor lead). The gyrator uses vdta_single, whose stage 1 and stage 2 are the devices of this cell, and the terminations use this cell with stage 2 off. The quad branches carry 68 to 85% of the 10 uA that matched densities would give. In the filter the bias servoes the quad current through a replica instead (see the note on transconductance tracking). The node capacitances set the corrections of the drawn ladder capacitors in cells/almgyr.spice.

@@ -46,6 +46,7 @@ The project needs the tools of the chip machine: ngspice 45 with the IHP SG13G2 
 | `make test` | builds the sequencer's simulation and flow from source, runs the measurement tests and the logic testbench, then `signoff run signoff/almgyr.toml` whole |
 | `make vdta-bench` | the vdta block bench at tt, ss_cold and ff_hot |
 | `make sweep` | the cutoff at all eight trim codes at every corner |
+| `make mismatch` | the ac bench over 30 fixed-seed mismatch samples at tt, with the spread of each figure, the untrimmed cutoff's sigma and the worst sample, too long for CI |
 | `make model-idle-wake`, `make model-stopband` | the model's duty-cycled idle-and-wake record and its stopband sweep, too long for CI |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
