@@ -207,6 +207,7 @@ def bench_ac(env, options):
     report("f3db_mhz", fc / 1e6, 5)
     report("dev_db", measure.deviation_db(freq, gain, fc))
     report("atten20_db", measure.attenuation_db(freq, gain))
+    report("gain_db", float(gain[0]))  # passband gain at 100 kHz, the sweep's first point
     print(f"code = {code}")
 
     # report the untrimmed cutoff for the mismatch record

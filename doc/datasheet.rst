@@ -1,7 +1,7 @@
 almgyr datasheet
 ================
 
-almgyr is a 10 MHz sixth-order Butterworth low-pass filter for the receive path of a single-pair Ethernet PHY, on IHP SG13G2 with sg13_hv devices. It simulates a doubly terminated LC ladder at a 10 kohm level, in which each series inductor is a gyrator of two VDTAs around a grounded cap_cmim capacitor and both terminations are VDTA transconductors. Every time constant is C/gm, so the 3-bit trim of the bias moves the whole response without changing its shape. The passband gain from the generator voltage to the follower output is 0.25 (a 200 mVpp input at the matched pin gives 100 mVpp at out).
+almgyr is a 10 MHz sixth-order Butterworth low-pass filter for the receive path of a single-pair Ethernet PHY, on IHP SG13G2 with sg13_hv devices. It simulates a doubly terminated LC ladder at a 10 kohm level, in which each series inductor is a gyrator of two VDTAs around a cap_cmim capacitor and both terminations are VDTA transconductors. Each gyrator capacitor returns to ground through an nmos in triode on the gyrator's bias line, whose small lead cancels the excess phase of the transconductors at every corner and code. Every time constant is C/gm, so the 3-bit trim of the bias moves the whole response without changing its shape. The passband gain from the generator voltage to the follower output is 0.25 (a 200 mVpp input at the matched pin gives 100 mVpp at out).
 
 Pins
 ----
@@ -48,7 +48,7 @@ The cutoff before trim spreads with the rppd and cap_cmim tolerances and the dev
 
 1. Power the part, hold en low for two clock cycles, set trim to 4 and raise en.
 2. Wait for ready, apply a small sine (for example 20 mVpp at the pin) and measure the gain at 100 kHz and around 10 MHz.
-3. Step the code up when the -3 dB frequency lies below 10 MHz and down when it lies above, and keep the code whose -3 dB frequency lies closest to 10 MHz. One step moves the cutoff by 5 to 9%.
+3. Step the code up when the -3 dB frequency lies below 10 MHz and down when it lies above, and keep the code whose -3 dB frequency lies closest to 10 MHz. One step moves the cutoff by 5 to 8%.
 4. Store the code and drive it on trim[2:0] before every wake-up. The code is registered on every clock edge and sets the bias resistor when the bias starts.
 
 The trim resistor follows R(code) = R4(1 + 0.075(4 - code)), so codes 0 to 7 give 0.77 to 1.29 times the conductance of code 4, and the vdta gm follows at 0.80 to 1.24 times.
@@ -56,7 +56,7 @@ The trim resistor follows R(code) = R4(1 + 0.075(4 - code)), so codes 0 to 7 giv
 Results
 -------
 
-Every figure comes from the schematic with estimated wire loads, from the bench of signoff/almgyr.toml named beside it, in the sign-off run that .ci/run makes on a clean clone, after the trim search at the corner shown and without mismatch. No figure is from an extracted layout yet, because the gyrator core is not drawn.
+Every figure comes from the schematic with estimated wire loads, drawable isolation and n-well loads, from the bench of signoff/almgyr.toml named beside it, in the sign-off run that .ci/run makes on a clean clone, after the trim search at the corner shown and without mismatch. No figure is from an extracted layout yet, because the gyrator core is not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -69,74 +69,90 @@ Every figure comes from the schematic with estimated wire loads, from the bench 
      - Bench
    * - -3 dB frequency after trim (MHz)
      - 9.2 to 10.8
-     - 10.19 (code 4)
-     - 10.23 (code 7)
-     - 10.12 (code 0)
+     - 10.08 (code 4)
+     - 9.92 (code 7)
+     - 10.14 (code 0)
      - ac
    * - deviation to 7 MHz (dB)
      - at most 1
-     - 0.57
+     - 0.08
      - 0.29
-     - 0.98
+     - 0.27
      - ac
    * - attenuation at 20 MHz (dB)
      - at least 30
-     - 35.0
-     - 34.4
-     - 35.9
+     - 33.4
+     - 33.6
+     - 33.8
      - ac
    * - two-tone rejection, 20 MHz against 1 MHz (dB)
      - at least 30
-     - 35.2
-     - 34.4
-     - 36.2
+     - 33.6
+     - 33.6
+     - 34.1
      - tran
    * - THD at 1 MHz, 200 mVpp at the pin (dBc)
      - at most -34
-     - -50.0
-     - -49.3
-     - -49.7
+     - -50.2
+     - -49.5
+     - -50.1
      - thd
-   * - active power (mW)
+   * - active power, 1 MHz, 200 mVpp at the pin (mW)
      - at most 7 at tt
-     - 6.57
-     - 6.18
-     - 7.15, not judged
+     - 6.64
+     - 6.16
+     - 7.26, not judged
      - thd
    * - output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms)
      - at most 300 at tt, stretch
-     - 296
+     - 271
      - not run
      - not run
      - noise
    * - wake-up time (us)
      - at most 1.5
-     - 0.88
-     - 0.86
+     - 0.83
      - 0.85
+     - 0.84
      - wake
    * - power-down current, sequencer cells included (uA)
      - at most 1
      - 0.018
      - 0.009
-     - 0.867
+     - 0.868
      - pd
    * - reference buffer phase margin (deg)
      - at least 60
-     - 73.6
+     - 73.7
      - 79.7
-     - 67.2
+     - 67.3
+     - stab
+   * - bias replica servo phase margin, worst trim code (deg)
+     - at least 60
+     - 70.0
+     - 72.2
+     - 68.9
      - stab
    * - bias start-up to 5% (us)
      - at most 1
-     - 0.065
-     - 0.042
-     - 0.064
+     - 0.46
+     - 0.54
+     - 0.24
      - startup
+   * - model against transistors, -3 dB frequency (%)
+     - at most 3
+     - 0.64
+     - 0.35
+     - 1.76
+     - model
 
 The wake-up time is the later of the hold release and the output's last exit from a band of 1 mV (1% of the 100 mVpp full-scale output) around its final level, with the input at mid-rail. A hold that never opens reads as the end of the record.
 
-Over ten fixed-seed mismatch samples at tt the trimmed cutoff lies within 9.73 to 10.17 MHz, the deviation stays under 0.69 dB and the attenuation above 32.8 dB. Over eight samples the THD stays under -45.9 dBc.
+Over ten fixed-seed mismatch samples at each corner, in the same run, the trimmed cutoff lies within 9.29 to 10.70 MHz, the deviation stays under 0.56 dB and the attenuation above 31.1 dB. Over eight samples at tt the THD stays under -48.4 dBc.
+
+Before trim the cutoff at code 4 spreads by 3.66% (sigma over mean, the same ten samples at tt) and by 3.56% over 30 samples (``make mismatch``), against the 2% at which three sigma would stay inside the trim range at the end codes of the slow and fast corners. This figure is out of reach after three recorded attempts; the trimmed rows hold over every sample run, but the ends of the trim range leave less than three sigma at ss_cold and ff_hot.
+
+The passband gain at 100 kHz spreads with the match of the two terminations and of each gyrator's transconductors: 0.68 dB (one sigma over 30 samples at tt, ``make mismatch``), from -15.7 to -12.7 dB about -13.9 dB without mismatch. The cutoff and deviation figures are taken from the response normalised at 100 kHz and do not see it.
 
 Trim table
 ----------
@@ -151,34 +167,34 @@ The cutoff in MHz at each code, from ``make sweep`` (schematic, no mismatch). At
      - ss_cold
      - ff_hot
    * - 0
-     - 8.17
-     - 6.57
-     - 10.12
+     - 8.16
+     - 6.53
+     - 10.14
    * - 1
-     - 8.59
-     - 6.91
+     - 8.56
+     - 6.85
      - 10.64
    * - 2
-     - 9.06
-     - 7.29
-     - 11.21
+     - 9.01
+     - 7.21
+     - 11.18
    * - 3
-     - 9.59
-     - 7.72
-     - 11.85
+     - 9.51
+     - 7.62
+     - 11.78
    * - 4
-     - 10.19
-     - 8.21
-     - 12.60
+     - 10.08
+     - 8.07
+     - 12.48
    * - 5
-     - 10.88
-     - 8.78
-     - 13.45
+     - 10.73
+     - 8.59
+     - 13.29
    * - 6
-     - 11.69
-     - 9.46
-     - 14.43
+     - 11.48
+     - 9.20
+     - 14.23
    * - 7
-     - 12.67
-     - 10.23
-     - 15.60
+     - 12.38
+     - 9.92
+     - 15.30

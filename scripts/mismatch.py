@@ -7,7 +7,7 @@ import os
 import re
 import sys
 
-FIGURES = ("f3db_mhz", "dev_db", "atten20_db", "code", "f3db_code4_mhz")
+FIGURES = ("f3db_mhz", "dev_db", "atten20_db", "gain_db", "code", "f3db_code4_mhz")
 SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
 TARGET_MHZ = 10.0
 
@@ -70,7 +70,10 @@ def worst(samples, name, key):
 
 
 def summary(samples):
-    """The spread of each figure, the untrimmed cutoff's relative sigma and the worst samples."""
+    """The spread of each figure, the untrimmed cutoff's relative sigma and the worst samples.
+
+    The worst passband gain is the one farthest from the samples' mean gain, on either side.
+    """
     result = {"count": len(samples)}
     for name in FIGURES:
         values = [samples[number][name] for number in sorted(samples)]
@@ -78,10 +81,12 @@ def summary(samples):
         result[name] = {"mean": mean, "sigma": sigma, "min": min(values), "max": max(values)}
     untrimmed = result["f3db_code4_mhz"]
     result["untrimmed_sigma_pct"] = 100 * untrimmed["sigma"] / untrimmed["mean"]
+    gain_mean = result["gain_db"]["mean"]
     result["worst"] = {
         "f3db_mhz": worst(samples, "f3db_mhz", lambda value: abs(value - TARGET_MHZ)),
         "dev_db": worst(samples, "dev_db", lambda value: value),
         "atten20_db": worst(samples, "atten20_db", lambda value: -value),
+        "gain_db": worst(samples, "gain_db", lambda value: abs(value - gain_mean)),
     }
     return result
 

@@ -14,16 +14,17 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 def write_samples(folder, rows):
     """One command.log a sample, as the ac bench prints it."""
-    for number, (f3db, dev, atten, code, untrimmed) in enumerate(rows, 1):
+    for number, (f3db, dev, atten, code, untrimmed, gain) in enumerate(rows, 1):
         sample = folder / f"tt_sample_{number}"
         sample.mkdir()
         (sample / "command.log").write_text(
             "ladder: running ac_code4\n"
-            f"f3db_mhz = {f3db}\ndev_db = {dev}\natten20_db = {atten}\ncode = {code}\nf3db_code4_mhz = {untrimmed}\n")
+            f"f3db_mhz = {f3db}\ndev_db = {dev}\natten20_db = {atten}\ngain_db = {gain}\ncode = {code}\n"
+            f"f3db_code4_mhz = {untrimmed}\n")
     return str(folder)
 
 
-ROWS = [(10.1, 0.2, 35.0, 4, 9.0), (9.8, 0.5, 34.0, 5, 10.0), (10.3, 0.1, 31.0, 3, 11.0)]
+ROWS = [(10.1, 0.2, 35.0, 4, 9.0, -14.0), (9.8, 0.5, 34.0, 5, 10.0, -13.0), (10.3, 0.1, 31.0, 3, 11.0, -15.5)]
 
 
 def test_untrimmed_sigma_of_a_known_spread(tmp_path):
@@ -42,13 +43,20 @@ def test_worst_samples_in_both_orders(tmp_path):
     reverse.mkdir()
     first = mismatch.summary(mismatch.read_samples(write_samples(forward, ROWS)))
     second = mismatch.summary(mismatch.read_samples(write_samples(reverse, list(reversed(ROWS)))))
-    assert first["worst"] == {"f3db_mhz": 3, "dev_db": 2, "atten20_db": 3}
-    assert second["worst"] == {"f3db_mhz": 1, "dev_db": 2, "atten20_db": 1}
+    assert first["worst"] == {"f3db_mhz": 3, "dev_db": 2, "atten20_db": 3, "gain_db": 3}
+    assert second["worst"] == {"f3db_mhz": 1, "dev_db": 2, "atten20_db": 1, "gain_db": 1}
 
 
 def test_cutoff_worst_is_farthest_from_target_on_either_side(tmp_path):
-    rows = [(10.5, 0.2, 35.0, 4, 10.0), (9.4, 0.2, 35.0, 4, 10.0)]
+    rows = [(10.5, 0.2, 35.0, 4, 10.0, -14.0), (9.4, 0.2, 35.0, 4, 10.0, -14.0)]
     assert mismatch.summary(mismatch.read_samples(write_samples(tmp_path, rows)))["worst"]["f3db_mhz"] == 2
+
+
+def test_gain_worst_is_farthest_from_mean_on_either_side(tmp_path):
+    rows = [(10.0, 0.2, 35.0, 4, 10.0, -14.0), (10.0, 0.2, 35.0, 4, 10.0, -14.0), (10.0, 0.2, 35.0, 4, 10.0, -12.0)]
+    result = mismatch.summary(mismatch.read_samples(write_samples(tmp_path, rows)))
+    assert result["gain_db"]["mean"] == pytest.approx(-40.0 / 3)
+    assert result["worst"]["gain_db"] == 3
 
 
 def test_missing_folder_fails(tmp_path):

@@ -17,24 +17,25 @@ almgyr is a 10 MHz sixth-order Butterworth receive filter for a single-pair Ethe
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (configuration kind models, no extracted layout yet), from the named bench of `signoff/almgyr.toml` in the sign-off run that `.ci/run` makes on a clean clone, after the trim search at each corner. The limits are the specification's. Every row is met on the schematic. The gyrator core is not drawn yet, so no row is judged on an extracted layout, and that item stands in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads, drawable isolation and n-well loads (configuration kind models, no extracted layout yet), from the named bench of `signoff/almgyr.toml` in the sign-off run that `.ci/run` makes on a clean clone, after the trim search at each corner. The limits are the specification's, except the project row on the untrimmed cutoff. Every row of the specification is met on the schematic. The gyrator core is not drawn yet, so no row is judged on an extracted layout, and that item stands in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| -3 dB frequency after trim (MHz) | 9.2 to 10.8 | 10.19 (code 4) | 10.23 (code 7) | 10.12 (code 0) | ac |
-| deviation to 7 MHz (dB) | at most 1 | 0.57 | 0.29 | 0.98 | ac |
-| attenuation at 20 MHz (dB) | at least 30 | 35.0 | 34.4 | 35.9 | ac |
-| two-tone rejection, 20 MHz against 1 MHz (dB) | at least 30 | 35.2 | 34.4 | 36.2 | tran |
-| THD, 1 MHz, 200 mVpp at the pin (dBc) | at most -34 | -50.0 | -49.3 | -49.7 | thd |
-| active power (mW) | at most 7 at tt | 6.57 | 6.18 | 7.15, not judged | thd |
-| output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms) | at most 300 at tt, stretch | 296 | not run | not run | noise |
-| wake-up time (us) | at most 1.5 | 0.88 | 0.86 | 0.85 | wake |
-| power-down current, sequencer cells included (uA) | at most 1 | 0.018 | 0.009 | 0.867 | pd |
-| reference buffer phase margin (deg) | at least 60 | 73.6 | 79.7 | 67.2 | stab |
-| bias start-up to 5% (us) | at most 1 | 0.065 | 0.042 | 0.064 | startup |
-| model against transistors, -3 dB frequency (%) | at most 3 | 0.39 | 0.36 | 1.37 | model |
+| -3 dB frequency after trim (MHz) | 9.2 to 10.8 | 10.08 (code 4) | 9.92 (code 7) | 10.14 (code 0) | ac |
+| deviation to 7 MHz (dB) | at most 1 | 0.08 | 0.29 | 0.27 | ac |
+| attenuation at 20 MHz (dB) | at least 30 | 33.4 | 33.6 | 33.8 | ac |
+| two-tone rejection, 20 MHz against 1 MHz (dB) | at least 30 | 33.6 | 33.6 | 34.1 | tran |
+| THD, 1 MHz, 200 mVpp at the pin (dBc) | at most -34 | -50.2 | -49.5 | -50.1 | thd |
+| active power, 1 MHz, 200 mVpp at the pin (mW) | at most 7 at tt | 6.64 | 6.16 | 7.26, not judged | thd |
+| output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms) | at most 300 at tt, stretch | 271 | not run | not run | noise |
+| wake-up time (us) | at most 1.5 | 0.83 | 0.85 | 0.84 | wake |
+| power-down current, sequencer cells included (uA) | at most 1 | 0.018 | 0.009 | 0.868 | pd |
+| reference buffer phase margin (deg) | at least 60 | 73.7 | 79.7 | 67.3 | stab |
+| bias replica servo phase margin, worst trim code (deg) | at least 60 | 70.0 | 72.2 | 68.9 | stab |
+| bias start-up to 5% (us) | at most 1 | 0.46 | 0.54 | 0.24 | startup |
+| model against transistors, -3 dB frequency (%) | at most 3 | 0.64 | 0.35 | 1.76 | model |
 
-Over ten fixed-seed mismatch samples at tt the cutoff stays within 9.73 to 10.17 MHz, the deviation under 0.69 dB and the attenuation above 32.8 dB, and over eight samples the THD stays under -45.9 dBc. The sequencer's testbench counts no failure, and its routed layout has 30.3 ns of setup slack, 0.14 ns of hold slack and no violation at the slow and fast corners with a 5% derate. The deviation at ff_hot (0.98 dB) and the power at tt (6.57 mW) have the least margin.
+Over ten fixed-seed mismatch samples at each corner the trimmed cutoff stays within 9.29 to 10.70 MHz (least at ss_cold, greatest at ff_hot), the deviation under 0.56 dB and the attenuation above 31.1 dB, and over eight samples at tt the THD stays under -48.4 dBc. The untrimmed cutoff (code 4) spreads by 3.66% (sigma over mean, the ten samples at tt) against the project's 2%; this row is out of reach after three recorded attempts and stands in `signoff/pending` (`make mismatch` reads 3.56% over 30 samples). The sequencer's testbench counts no failure, and its routed layout has 30.3 ns of setup slack, 0.14 ns of hold slack and no violation at the slow and fast corners with a 5% derate. The cutoff over mismatch at ss_cold (9.29 MHz against 9.2) and the power at tt (6.64 mW) have the least margin.
 
 ## Using the project
 
@@ -62,4 +63,4 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | model/ | the real-number SystemVerilog model of the filter |
 | flow/ | the OpenROAD flow script of the sequencer |
 | signoff/ | the configuration, the copied locked limits and the pending list |
-| doc/ | the datasheet, the design review table and the design notes |
+| doc/ | the datasheet, the design review table, the design notes and, in doc/attempts, the records of attempts at a row out of reach |
