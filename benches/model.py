@@ -23,7 +23,7 @@ MODEL_SOURCES = [os.path.join(ROOT, "model", "almgyr_model.sv"), os.path.join(RO
 TESTBENCH = "almgyr_model_tb"
 NODES = ("n1", "n3", "n5", "n6", "c1", "c2", "c3")
 PASSIVE_PARAMETER = {node: f"C_{node.upper()}" for node in NODES}
-LEAD_PARAMETER = {node: f"R_{node.upper()}" for node in ("c1", "c2", "c3")}
+ZERO_PARAMETER = {node: f"R_{node.upper()}" for node in ("c1", "c2", "c3")}
 GYRATORS = (("n1", "n3", "c1"), ("n3", "n5", "c2"), ("n5", "n6", "c3"))
 BIAS_OUTPUTS = {"gyrator": ("ib_g1", "ib_g2", "ib_g3"), "termination": ("ib_s", "ib_l"), "follower": ("ib_out",)}
 PHASE_HZ = 10e6
@@ -34,8 +34,8 @@ AGREEMENT_PCT = 3.0
 NGSPICE_TIMEOUT_S = 300
 MODEL_TIMEOUT_S = 900
 ADC_LOAD = "XCadc out_f 0 cap_cmim w=36.46u l=36.46u"
-LEAD_GATE = "bn_lead"
-LEAD_NODES = ("c1", "c2", "c3")
+ZERO_GATE = "bn_zero"
+ZERO_NODES = ("c1", "c2", "c3")
 RECORD_COLUMNS = 5
 
 
@@ -81,9 +81,9 @@ def instance(line):
 def ladder_netlist(top_path, gyrator_path):
     """Passive elements on each ladder node, the gyrator wiring and the bias outputs of the top level.
 
-    A gyrator capacitor may return to vss through a lead device: an nmos from its bottom plate to vss
+    A gyrator capacitor may return to vss through a zero device: an nmos from its bottom plate to vss
     with its gate on the gyrator's bias line. The bottom plate then belongs to the passives of the
-    capacitor node, and the gate is renamed to LEAD_GATE, which the block run biases.
+    capacitor node, and the gate is renamed to ZERO_GATE, which the block run biases.
     """
     top = subckt_lines(top_path, "almgyr")
     gyrator = subckt_lines(gyrator_path, "gyrator")
@@ -123,7 +123,7 @@ def ladder_netlist(top_path, gyrator_path):
             others = [node for node in nodes if node not in NODES]
             if touched and others and others[0] != "vss":
                 if touched[0] not in ("c1", "c2", "c3") or others[0] in plates:
-                    raise ModelError(f"{name}: the model takes a lead only on a gyrator capacitor")
+                    raise ModelError(f"{name}: the model takes a zero device only on a gyrator capacitor")
                 plates[others[0]] = touched[0]
 
     def local(node):
@@ -146,8 +146,8 @@ def ladder_netlist(top_path, gyrator_path):
         elif cell == "sg13_hv_nmos" and on_plate:
             drain, gate, source, body = nodes
             if drain not in plates or (source, body) != ("vss", "vss") or gate not in bias_lines:
-                raise ModelError(f"{name}: a lead device must run from a bottom plate to vss, gated by a gyrator bias line")
-            passives[plates[drain]].append(" ".join([name, drain, LEAD_GATE, "0", "0", cell] + parameters))
+                raise ModelError(f"{name}: a zero device must run from a bottom plate to vss, gated by a gyrator bias line")
+            passives[plates[drain]].append(" ".join([name, drain, ZERO_GATE, "0", "0", cell] + parameters))
         elif on_plate:
             raise ModelError(f"{name}: unexpected {cell} on the bottom plate {on_plate[0]}")
         elif cell == "holdsw" and len(nodes) == 6 and nodes[2] in NODES:
@@ -292,10 +292,10 @@ def block_deck(env, currents, passives):
               ADC_LOAD,
               "XCw_f out_f 0 cparasitic c=20f"]
 
-    lines += ["", "* ladder node passives, hold switches open, lead devices on a gyrator's bias line",
+    lines += ["", "* ladder node passives, hold switches open, zero devices on a gyrator's bias line",
               f"Vret_p vret_p 0 {vm}",
-              f"Ib_lead bp_lead 0 {currents['gyrator']:.6e}",
-              f"Xmir_lead vdd 0 bp_lead {LEAD_GATE} biasmir"]
+              f"Ib_zero bp_zero 0 {currents['gyrator']:.6e}",
+              f"Xmir_zero vdd 0 bp_zero {ZERO_GATE} biasmir"]
     for node in NODES:
         lines.append(f"Vnode_{node} {node} 0 dc {vm} ac 1")
         lines += passives[node]
@@ -392,16 +392,16 @@ def block_parameters(freq, values):
 
     # ladder node passives
     # A gyrator capacitor node is taken as a series resistance and capacitance that match its
-    # admittance at PHASE_HZ, which folds the parallel wire and switch loads into the lead.
+    # admittance at PHASE_HZ, which folds the parallel wire and switch loads into the zero.
     for node in NODES:
         admittance_node = -vectors[f"i(Vnode_{node})"][high]
-        if node in LEAD_NODES:
+        if node in ZERO_NODES:
             impedance = 1 / admittance_node
             parameters[PASSIVE_PARAMETER[node]] = positive(f"passives on {node}", -1 / (omega * impedance.imag))
             resistance = float(impedance.real)
             if resistance < 0:
-                raise ModelError(f"lead resistance on {node} is {resistance:.4g}, expected zero or more")
-            parameters[LEAD_PARAMETER[node]] = resistance
+                raise ModelError(f"zero resistance on {node} is {resistance:.4g}, expected zero or more")
+            parameters[ZERO_PARAMETER[node]] = resistance
         else:
             parameters[PASSIVE_PARAMETER[node]] = positive(f"passives on {node}", admittance_node.imag / omega)
     return parameters, notes

@@ -38,12 +38,12 @@ XCg3 c3 cb3 cap_cmim w=22.74u l=22.74u ; 0.82 pF less 41 fF, 82 uH
 
 * cancel the gyrators' excess phase
 * Each gyrator capacitor returns to vss through an nmos in triode whose gate sits on its gyrator's
-* bias line, so the lead zero RC moves with 1/gm of the bias diode. That follows the lag of the
-* vdta poles over corners and codes, where a poly resistor would move the wrong way. Each lead is
+* bias line, so the zero's RC moves with 1/gm of the bias diode. That follows the lag of the
+* vdta poles over corners and codes, where a poly resistor would move the wrong way. Each zero device is
 * about 1.07 ns at tt, code 4 (a 1u/1u device reads 30 kohm there).
-XMlead1 cb1 bn_g1 vss vss sg13_hv_nmos w=63u l=1u ng=8 as=14.3p ad=12p ps=82.39u pd=66.04u ; 475 ohm with 2.25 pF
-XMlead2 cb2 bn_g2 vss vss sg13_hv_nmos w=85u l=1u ng=8 as=19.3p ad=16.1p ps=109.9u pd=88.04u ; 355 ohm with 3.07 pF
-XMlead3 cb3 bn_g3 vss vss sg13_hv_nmos w=22u l=1u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; 1.36 kohm with 0.82 pF
+XMzero1 cb1 bn_g1 vss vss sg13_hv_nmos w=63u l=1u ng=8 as=14.3p ad=12p ps=82.39u pd=66.04u ; 475 ohm with 2.25 pF
+XMzero2 cb2 bn_g2 vss vss sg13_hv_nmos w=85u l=1u ng=8 as=19.3p ad=16.1p ps=109.9u pd=88.04u ; 355 ohm with 3.07 pF
+XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=22u l=1u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; 1.36 kohm with 0.82 pF
 
 * load termination
 Xmir_l vdd vss ib_l bn_l biasmir

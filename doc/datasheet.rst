@@ -1,7 +1,7 @@
 almgyr datasheet
 ================
 
-almgyr is a 10 MHz sixth-order Butterworth low-pass filter for the receive path of a single-pair Ethernet PHY, on IHP SG13G2 with sg13_hv devices. It simulates a doubly terminated LC ladder at a 10 kohm level, in which each series inductor is a gyrator of two VDTAs around a cap_cmim capacitor and both terminations are VDTA transconductors. Each gyrator capacitor returns to ground through an nmos in triode on the gyrator's bias line, whose small lead cancels the excess phase of the transconductors at every corner and code. Every time constant is C/gm, so the 3-bit trim of the bias moves the whole response without changing its shape. The passband gain from the generator voltage to the follower output is 0.25 (a 200 mVpp input at the matched pin gives 100 mVpp at out).
+almgyr is a 10 MHz sixth-order Butterworth low-pass filter for the receive path of a single-pair Ethernet PHY, on IHP SG13G2 with sg13_hv devices. It simulates a doubly terminated LC ladder at a 10 kohm level, in which each series inductor is a gyrator of two VDTAs around a cap_cmim capacitor and both terminations are VDTA transconductors. Each gyrator capacitor returns to ground through an nmos in triode on the gyrator's bias line, whose zero cancels the excess phase of the transconductors at every corner and code. Every time constant is C/gm, so the 3-bit trim of the bias moves the whole response without changing its shape. The passband gain from the generator voltage to the follower output is 0.25 (a 200 mVpp input at the matched pin gives 100 mVpp at out).
 
 Pins
 ----

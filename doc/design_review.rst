@@ -99,8 +99,8 @@ Review of the first cut
    * - C2
      - Peaking from excess phase. 2.2 to 2.6 degrees a stage made the ladder peak near 7 MHz, 0.98 dB at ff_hot on code 0 and over 1 dB at a crossing and in two of 30 samples at tt.
      - serious
-     - Each gyrator capacitor returns to vss through an nmos in triode on the gyrator's bias line, whose lead follows the lag over corners and codes (see the note on the gyrator capacitor lead).
-     - ac at every corner and mismatch sample; the crossing runs listed in the note on the gyrator capacitor lead.
+     - Each gyrator capacitor returns to vss through an nmos in triode on the gyrator's bias line, whose zero follows the lag over corners and codes (see the note on the gyrator capacitor zero).
+     - ac at every corner and mismatch sample; the crossing runs listed in the note on the gyrator capacitor zero.
    * - C3
      - The wake bench stops with 'timestep too small' at two crossings on the unbiased stage 2 of a single-stage vdta.
      - serious
@@ -142,17 +142,17 @@ Review of the next steps
    * - D1
      - Drawable isolboxes without compensation push dev_db at ff_hot over 1 dB, and a row once met fails CI when missed.
      - serious
-     - The drawable parasitics landed in the same change as the capacitor lead.
+     - The drawable parasitics landed in the same change as the capacitor zero.
      - ac at every corner.
    * - D2
      - A resistance in series with a ladder capacitor was refused by the model bench's netlist reader.
      - serious
-     - The model bench reads a lead device between a gyrator capacitor's bottom plate and vss, measures each capacitor node as a series resistance and capacitance, and the model carries them as R_C1 to R_C3.
-     - model at every corner; the planted fault vdta_c_inputs_swapped; tests/test_model.py (a known lag cancelled by its lead, a doubled lead, a negative lead, the netlist cases).
+     - The model bench reads a zero device between a gyrator capacitor's bottom plate and vss, measures each capacitor node as a series resistance and capacitance, and the model carries them as R_C1 to R_C3.
+     - model at every corner; the planted fault vdta_c_inputs_swapped; tests/test_model.py (a known lag cancelled by its zero, a doubled zero, a negative zero, the netlist cases).
    * - D3
-     - A plain poly resistor lead moves with the passives, against the lag.
+     - A plain poly resistor in series moves with the passives, against the lag.
      - serious
-     - The lead is an nmos in triode whose resistance goes as 1/sqrt(mu I) of the gyrator's bias diode.
+     - The zero device is an nmos in triode whose resistance goes as 1/sqrt(mu I) of the gyrator's bias diode.
      - ac at every corner and crossing.
    * - D4
      - A 'tool:' row keeps a release from being cut.

@@ -33,7 +33,7 @@ module almgyr_model #(
     parameter real C_C2 = 3.07e-12,
     parameter real C_C3 = 0.82e-12,
 
-    // lead resistance in series with each gyrator capacitor (ohms)
+    // zero resistance in series with each gyrator capacitor (ohms)
     parameter real R_C1 = 0.0,
     parameter real R_C2 = 0.0,
     parameter real R_C3 = 0.0,
@@ -74,8 +74,8 @@ module almgyr_model #(
     localparam real GT_N6 = GO_Z + GO_T;
     localparam real GT_C  = 2.0 * GO_X;
 
-    // lead of each gyrator capacitor node
-    // The vdta loads on a capacitor node are folded into its series branch with the lead time
+    // zero of each gyrator capacitor node
+    // The vdta loads on a capacitor node are folded into its series branch with the zero time
     // constant of the drawn capacitor kept, so the node carries no capacitance of its own.
     localparam real RL_C1 = R_C1 * C_C1 / CT_C1;
     localparam real RL_C2 = R_C2 * C_C2 / CT_C2;
@@ -197,7 +197,7 @@ module almgyr_model #(
         if (CT_N1 <= 0.0 || CT_N3 <= 0.0 || CT_N5 <= 0.0 || CT_C1 <= 0.0 || CT_C2 <= 0.0 || CT_C3 <= 0.0)
             $fatal(1, "almgyr_model: every node but n6 needs capacitance");
         if (R_C1 < 0.0 || R_C2 < 0.0 || R_C3 < 0.0)
-            $fatal(1, "almgyr_model: a lead resistance can't be negative");
+            $fatal(1, "almgyr_model: a zero resistance can't be negative");
         if (CT_N6 <= 0.0 && (TAU_T > 0.0 || TAU1 > 0.0))
             $fatal(1, "almgyr_model: n6 needs capacitance when the transconductors have a pole");
     end

@@ -24,10 +24,10 @@ IDEAL = {
     "C_N6": 0.0, "STEP": 0.1e-9,
 }
 
-# every transconductor with a 1 ns lag, and the lead that cancels it on each gyrator capacitor
+# every transconductor with a 1 ns lag, and the zero that cancels it on each gyrator capacitor
 # Two lags of tau in the gyrator loop leave L(1 - 2s tau), and R = 2 tau / C gives C(1 - sRC) back.
 LAGGED = dict(IDEAL, TAU1=1e-9, TAU2=1e-9, TAU_T=1e-9, C_N6=1e-15)
-LEAD = dict(LAGGED, R_C1=2e-9 / 2.25e-12, R_C2=2e-9 / 3.07e-12, R_C3=2e-9 / 0.82e-12)
+ZERO = dict(LAGGED, R_C1=2e-9 / 2.25e-12, R_C2=2e-9 / 3.07e-12, R_C3=2e-9 / 0.82e-12)
 
 
 def raised_cosine(time, start=10e-9, width=4e-9):
@@ -86,7 +86,7 @@ def test_ideal_passband_gain_to_n6(ideal_run):
     assert 10 ** (gain[0] / 20) == pytest.approx(0.25, rel=1e-3)
 
 
-# lead of the gyrator capacitors
+# zero of the gyrator capacitors
 def deviation_of(parameters, directory, name):
     record = model.run_model(parameters, directory, name, mode="pulse", stop_us=3, every=5, width_ns=4, amplitude=1)
     time, vg, _, _, out = model.read_record(record)
@@ -95,21 +95,21 @@ def deviation_of(parameters, directory, name):
     return measure.deviation_db(model.RESPONSE_HZ, gain, fc)
 
 
-def test_lead_cancels_a_known_lag(tmp_path):
-    print("\nrunning the lagged ladder with and without its lead")
+def test_zero_cancels_a_known_lag(tmp_path):
+    print("\nrunning the lagged ladder with and without its zero")
     lagged = deviation_of(LAGGED, str(tmp_path), "lagged")
-    lead = deviation_of(LEAD, str(tmp_path), "lead")
-    print(f"deviation {lagged:.3f} dB lagged, {lead:.3f} dB with the lead")
+    zero = deviation_of(ZERO, str(tmp_path), "zero")
+    print(f"deviation {lagged:.3f} dB lagged, {zero:.3f} dB with the zero")
     assert lagged > 1.0
-    assert lead < 0.25
+    assert zero < 0.25
 
 
-def test_doubled_lead_overshoots(tmp_path):
-    doubled = dict(LAGGED, **{name: 2 * LEAD[name] for name in ("R_C1", "R_C2", "R_C3")})
+def test_doubled_zero_overshoots(tmp_path):
+    doubled = dict(LAGGED, **{name: 2 * ZERO[name] for name in ("R_C1", "R_C2", "R_C3")})
     assert deviation_of(doubled, str(tmp_path), "doubled") > 0.5
 
 
-def test_negative_lead_fails(tmp_path):
+def test_negative_zero_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.run_model(dict(IDEAL, R_C2=-100.0), str(tmp_path), "negative", mode="pulse", stop_us=0.1)
 
@@ -247,8 +247,8 @@ def block_responses(values):
     }
     for node in model.NODES:
         admittance = s * values[model.PASSIVE_PARAMETER[node]]
-        if node in model.LEAD_PARAMETER:
-            admittance = admittance / (1 + admittance * values[model.LEAD_PARAMETER[node]])
+        if node in model.ZERO_PARAMETER:
+            admittance = admittance / (1 + admittance * values[model.ZERO_PARAMETER[node]])
         vectors[f"i(Vnode_{node})"] = -admittance
     return freq, [vectors[name] for name in model.block_traces()]
 
@@ -283,14 +283,14 @@ def test_block_parameters_catch_a_sign():
         model.block_parameters(freq, values)
 
 
-def test_block_parameters_see_a_doubled_lead():
+def test_block_parameters_see_a_doubled_zero():
     freq, values = block_responses(dict(BLOCKS, R_C2=660.0))
     parameters, _ = model.block_parameters(freq, values)
     assert parameters["R_C2"] == pytest.approx(660.0, rel=2e-3)
     assert parameters["R_C1"] == pytest.approx(440.0, rel=2e-3)
 
 
-def test_block_parameters_catch_a_negative_lead():
+def test_block_parameters_catch_a_negative_zero():
     freq, values = block_responses(dict(BLOCKS, R_C3=-1250.0))
     with pytest.raises(model.ModelError):
         model.block_parameters(freq, values)
@@ -329,43 +329,43 @@ def test_netlist_with_swapped_gyrators_fails(tmp_path):
         model.ladder_netlist(str(top), str(gyrator))
 
 
-LEAD_TOP = ("* test top\n.subckt almgyr vdd vss in out\n"
+ZERO_TOP = ("* test top\n.subckt almgyr vdd vss in out\n"
             "Xbias vdd vss en en_n t0 t1 t2 t0n t1n t2n i1 i2 i3 i4 i5 i6 i7 i8 s s bias\n"
             "Xg1 vdd vss n1 n3 c1 vmid ib_g1 en en_n bn_g1 gyrator\n"
             "Xg2 vdd vss n3 n5 c2 vmid ib_g2 en en_n bn_g2 gyrator\n"
             "Xg3 vdd vss n5 n6 c3 vmid ib_g3 en en_n bn_g3 gyrator\n"
             "XCg1 c1 cb1 cap_cmim w=38u l=38u\n"
-            "XMlead1 cb1 GATE vss vss sg13_hv_nmos w=68u l=1u ng=8\n"
+            "XMzero1 cb1 GATE vss vss sg13_hv_nmos w=68u l=1u ng=8\n"
             "XCw_cb1 cb1 vss cparasitic c=5f\n.ends almgyr\n")
-LEAD_GYRATOR = "* test gyrator\n.subckt gyrator vdd vss a b c vr ib en en_n bn\n.ends gyrator\n"
+ZERO_GYRATOR = "* test gyrator\n.subckt gyrator vdd vss a b c vr ib en en_n bn\n.ends gyrator\n"
 
 
-def read_lead_netlist(tmp_path, gate):
+def read_zero_netlist(tmp_path, gate):
     top = tmp_path / "top.spice"
-    top.write_text(LEAD_TOP.replace("GATE", gate))
+    top.write_text(ZERO_TOP.replace("GATE", gate))
     gyrator = tmp_path / "gyrator.spice"
-    gyrator.write_text(LEAD_GYRATOR)
+    gyrator.write_text(ZERO_GYRATOR)
     return model.ladder_netlist(str(top), str(gyrator))
 
 
-def test_netlist_takes_a_lead_device(tmp_path):
-    passives, _ = read_lead_netlist(tmp_path, "bn_g1")
+def test_netlist_takes_a_zero_device(tmp_path):
+    passives, _ = read_zero_netlist(tmp_path, "bn_g1")
     print(passives["c1"])
     assert passives["c1"] == ["XCg1 c1 cb1 cap_cmim w=38u l=38u",
-                              f"XMlead1 cb1 {model.LEAD_GATE} 0 0 sg13_hv_nmos w=68u l=1u ng=8",
+                              f"XMzero1 cb1 {model.ZERO_GATE} 0 0 sg13_hv_nmos w=68u l=1u ng=8",
                               "XCw_cb1 cb1 0 cparasitic c=5f"]
     assert passives["n1"] == [] and passives["c2"] == []
 
 
-def test_netlist_refuses_a_lead_on_another_gate(tmp_path):
+def test_netlist_refuses_a_zero_device_on_another_gate(tmp_path):
     with pytest.raises(model.ModelError):
-        read_lead_netlist(tmp_path, "vdd")
+        read_zero_netlist(tmp_path, "vdd")
 
 
-def test_netlist_refuses_a_lead_on_a_shunt_capacitor(tmp_path):
+def test_netlist_refuses_a_zero_device_on_a_shunt_capacitor(tmp_path):
     top = tmp_path / "top.spice"
-    top.write_text(LEAD_TOP.replace("GATE", "bn_g1").replace("XCg1 c1 cb1", "XCg1 n3 cb1"))
+    top.write_text(ZERO_TOP.replace("GATE", "bn_g1").replace("XCg1 c1 cb1", "XCg1 n3 cb1"))
     gyrator = tmp_path / "gyrator.spice"
-    gyrator.write_text(LEAD_GYRATOR)
+    gyrator.write_text(ZERO_GYRATOR)
     with pytest.raises(model.ModelError):
         model.ladder_netlist(str(top), str(gyrator))

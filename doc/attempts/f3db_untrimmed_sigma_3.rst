@@ -7,4 +7,4 @@ Runs: ``make mismatch`` on a copy with the change (30 samples at tt) gave an unt
 
 Result: set aside. It does not reach 2%, costs 0.2 mW of the 7 mW limit, and takes the deviation over the 0.6 dB aimed for on the schematic.
 
-What is left: with every vdta and biasmir free of mismatch the bias alone gives 3.3%, about evenly from the loop core and the replica path, and the vdtas and biasmirs alone give 2.8%, mostly from the output mirrors, which are kept short for their poles. Reaching 2% needs both halved: about four times the area in the loop core, the replica path and every vdta output mirror, which moves the mirror poles and the excess phase that the gyrator leads cancel. This is left to the drawn core, where the mirror node capacitance is known.
+What is left: with every vdta and biasmir free of mismatch the bias alone gives 3.3%, about evenly from the loop core and the replica path, and the vdtas and biasmirs alone give 2.8%, mostly from the output mirrors, which are kept short for their poles. Reaching 2% needs both halved: about four times the area in the loop core, the replica path and every vdta output mirror, which moves the mirror poles and the excess phase that the gyrator zeros cancel. This is left to the drawn core, where the mirror node capacitance is known.

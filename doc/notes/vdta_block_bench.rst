@@ -67,4 +67,4 @@ VDTA block bench
      - 124
      - 110 budgeted
 
-These figures include the isolboxes and n-well junctions at their drawn sizes. The excess phase is over the 2 degree rule in the cell, and the lead of each gyrator capacitor cancels it at the ladder (see the notes on VDTA excess phase and on the gyrator capacitor lead). The gyrator uses vdta_single, whose stage 1 and stage 2 are the devices of this cell, and the terminations use this cell with stage 2 off. The quad branches carry 68 to 85% of the 10 uA that matched densities would give. In the filter the bias servoes the quad current through a replica instead (see the note on transconductance tracking). The node capacitances set the corrections of the drawn ladder capacitors in cells/almgyr.spice.
+These figures include the isolboxes and n-well junctions at their drawn sizes. The excess phase is over the 2 degree rule in the cell, and the zero of each gyrator capacitor cancels it at the ladder (see the notes on VDTA excess phase and on the gyrator capacitor zero). The gyrator uses vdta_single, whose stage 1 and stage 2 are the devices of this cell, and the terminations use this cell with stage 2 off. The quad branches carry 68 to 85% of the 10 uA that matched densities would give. In the filter the bias servoes the quad current through a replica instead (see the note on transconductance tracking). The node capacitances set the corrections of the drawn ladder capacitors in cells/almgyr.spice.
