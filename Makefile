@@ -1,6 +1,7 @@
 # almgyr
 SIGNOFF ?= signoff
 CONFIG := signoff/almgyr.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 MAIN_BENCHES := ac tran thd noise wake pd stab startup
@@ -8,7 +9,10 @@ MAIN_BENCHES := ac tran thd noise wake pd stab startup
 -include mk/logic.mk
 -include mk/model.mk
 
-.PHONY: all typical test unit signoff vdta-bench sweep mismatch clean
+CROSSINGS := ss_high_cold,ff_low_hot,ss_bcs,ff_wcs,tt_cold,tt_hot
+CROSSING_BENCHES := vdta vdtabias startup stab outbuf lshift ac wake
+
+.PHONY: all typical test unit signoff vdta-bench sweep mismatch crossings clean
 
 all: typical
 
@@ -25,8 +29,14 @@ unit:
 
 test: cosim flow unit logic signoff
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/, each whole; a limits file is included by its configuration
+signoff: cosim
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 # vdta block bench at every corner
 vdta-bench:
@@ -46,6 +56,20 @@ sweep:
 mismatch:
 	-$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 30 --out build/mismatch
 	$(PYTHON) scripts/mismatch.py build/mismatch/spec/ac
+
+# each block's shortest bench and the filter's ac and wake at the six crossings, outside CI
+# Every run is kept in build/crossings; the target fails at the end if any bench failed to run or
+# missed a row.
+crossings: cosim
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at the crossings"; \
+	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench \
+	    > build/crossings/$$bench.txt 2>&1 || status=1; \
+	  grep -v '^Not a sign-off' build/crossings/$$bench.txt; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

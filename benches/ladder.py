@@ -10,14 +10,23 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import measure  # noqa: E402
 
-# rshunt ties the nodes of the vdta stages that a termination leaves off.
-SPICE_OPTIONS = "rshunt=1e12"
+SPICE_OPTIONS = ""
 CODES = range(8)
 START_CODE = 4
 RAMP_S = 100e-9
 POWER_UP_S = 1.5e-6
 PASSBAND_RUNNING_DB = -30.0
-NGSPICE_TIMEOUT_S = {"search": 600, "tran": 1800, "thd": 1800, "noise": 600}
+NGSPICE_TIMEOUT_S = {"search": 600, "tran": 1800, "thd": 1800, "noise": 600, "wake": 1800}
+WAKE_DECK = os.path.join(ROOT, "benches", "wake.sp")
+COSIM_FILE = os.path.join(ROOT, "build", "logic", "ctrl_cosim.vvp")
+POWER_LEVELS_MVPP = (0, 100, 200, 400)
+# The wake band is 1% of the full-scale output either side of the final level. Full scale is the
+# 200 mVpp of the THD row at the matched pin, 400 mVpp at the generator, times the passband gain.
+FULL_SCALE_GENERATOR_VPP = 0.4
+WAKE_BAND_FRACTION = 0.01
+WAKE_FINAL_FROM_S = 2.8e-6
+# resting node voltages of each code's power-up, by node name
+RESTING = {}
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -48,8 +57,9 @@ def circuit(env, code, source, options, ramp=False):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT}/cells/gyrator.spice",
         f".include {ROOT}/cells/almgyr.spice",
-        f".options {options}",
     ]
+    if options:
+        lines.append(f".options {options}")
     if not ramp:
         lines.append(f".include {nodeset_file(env, code)}")
     lines += [
@@ -90,6 +100,7 @@ def power_up(env, options, code):
 
     The operating point alone can land in the off state of the bias loop or fail to converge, and a
     nodeset from another code is not always close enough, so each code starts from its own power-up.
+    Returns the resting node voltages by name.
     """
     directory = env["SIGNOFF_DIR"]
     lines = circuit(env, code, idle_source, options, ramp=True)
@@ -105,6 +116,10 @@ def power_up(env, options, code):
     with open(nodeset_file(env, code), "w") as handle:
         handle.write("* running state after power-up\n")
         handle.writelines(".nodeset " + line[4:] for line in states)
+    try:
+        return measure.read_node_voltages(states)
+    except measure.MeasureError as error:
+        raise SystemExit(f"ladder: power-up {error}")
 
 
 def run_ngspice(deck_lines, name, timeout):
@@ -140,7 +155,7 @@ def check_running(freq, gain):
 def measure_code(env, options, code):
     """One AC run of the whole filter at a trim code."""
     directory = env["SIGNOFF_DIR"]
-    power_up(env, options, code)
+    RESTING[code] = power_up(env, options, code)
     lines = circuit(env, code, ac_source, options)
     lines += [
         ".control",
@@ -208,6 +223,10 @@ def bench_ac(env, options):
     report("dev_db", measure.deviation_db(freq, gain, fc))
     report("atten20_db", measure.attenuation_db(freq, gain))
     report("gain_db", float(gain[0]))  # passband gain at 100 kHz, the sweep's first point
+    try:
+        report("n6_offset_mv", 1e3 * measure.resting_offset(RESTING[code], "x1.n6", "x1.vmid"))
+    except measure.MeasureError as error:
+        raise SystemExit(f"ladder: {error}")
     print(f"code = {code}")
 
     # report the untrimmed cutoff for the mismatch record
@@ -242,26 +261,47 @@ def bench_tran(env, options):
     print(f"code = {code}")
 
 
-def bench_thd(env, options):
-    code, _, _ = search(env, options)
+def run_thd(env, options, code, amplitude, name):
+    """THD and mean supply power with a 1 MHz sine of the given peak at the generator."""
 
-    # 200 mVpp at the matched pin
     def source(vdd):
-        return [f"Vg g 0 sin({vdd / 2} 0.2 1e6)"]
+        return [f"Vg g 0 sin({vdd / 2} {amplitude} 1e6)"]
 
     lines = circuit(env, code, source, options)
     lines += [
         ".save v(out) i(Vdd) i(Vddd)",
         ".control",
         "tran 1n 6u 0 1n",
-        "wrdata thd.txt v(out) i(Vdd) i(Vddd)",
+        f"wrdata {name}.txt v(out) i(Vdd) i(Vddd)",
         ".endc",
     ]
-    directory = run_ngspice(lines, "thd", NGSPICE_TIMEOUT_S["thd"])
-    time, (out, supply, logic) = measure.read_wrdata(os.path.join(directory, "thd.txt"), 3)
+    directory = run_ngspice(lines, name, NGSPICE_TIMEOUT_S["thd"])
+    time, (out, supply, logic) = measure.read_wrdata(os.path.join(directory, f"{name}.txt"), 3)
     power = -(float(env["SIGNOFF_VDD"]) * supply + float(env["SIGNOFF_VDDD"]) * logic)
-    report("thd_dbc", measure.thd_dbc(time, out, 1e6, periods=4))
-    report("p_mw", measure.mean_power(time, power, 1e-6, 4) * 1e3)
+    thd = measure.thd_dbc(time, out, 1e6, periods=4) if amplitude > 0 else None
+    return thd, measure.mean_power(time, power, 1e-6, 4)
+
+
+def bench_thd(env, options):
+    code, _, _ = search(env, options)
+
+    # 200 mVpp at the matched pin
+    thd, power = run_thd(env, options, code, 0.2, "thd")
+    report("thd_dbc", thd)
+    report("p_mw", power * 1e3)
+    print(f"code = {code}")
+
+
+def bench_power(env, options):
+    """Active power against the input level at the matched pin, 1 MHz."""
+    code, _, _ = search(env, options)
+
+    # the pin sees half the generator's swing, so a peak of A at the generator gives A Vpp there
+    for millivolts in POWER_LEVELS_MVPP:
+        thd, power = run_thd(env, options, code, millivolts / 1000, f"power_{millivolts}")
+        report(f"p_mw_{millivolts}", power * 1e3)
+        if millivolts:
+            report(f"thd_dbc_{millivolts}", thd)
     print(f"code = {code}")
 
 
@@ -281,13 +321,52 @@ def bench_noise(env, options):
     print(f"code = {code}")
 
 
+def expand(path):
+    """A deck's lines with $ROOT set and the project's own includes written inline."""
+    lines = []
+    for line in open(path).read().replace("$ROOT", ROOT).splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(ROOT):
+            lines += expand(fields[1])
+        else:
+            lines.append(line)
+    return lines
+
+
+def bench_wake(env, options):
+    """Wake-up from power-down through the sequencer, at the corner's trimmed code."""
+    # d_cosim only warns on a missing file and runs with the sequencer's outputs undriven
+    if not os.path.isfile(COSIM_FILE):
+        raise SystemExit(f"ladder: {COSIM_FILE} is missing, run make cosim first")
+    code, _, responses = search(env, options)
+    _, gain = responses[code]
+    band = WAKE_BAND_FRACTION * FULL_SCALE_GENERATOR_VPP * 10 ** (float(gain[0]) / 20)
+    body = expand(WAKE_DECK)
+    if ".param code=4" not in body:
+        raise SystemExit("ladder: the wake deck sets no code")
+    body = [f".param code={code}" if line == ".param code=4" else line for line in body]
+    lines = [body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    if options:
+        lines.append(f".options {options}")
+    lines += [line for line in body[1:] if line.strip().lower() != ".end"]
+    directory = run_ngspice(lines, "wake", NGSPICE_TIMEOUT_S["wake"])
+    time, (enable, hold, ready, output) = measure.read_wrdata(os.path.join(directory, "wake.txt"), 4)
+    vddd = float(env["SIGNOFF_VDDD"])
+    figures = measure.wake_times(time, enable, hold, ready, output, vddd / 2, band, WAKE_FINAL_FROM_S)
+    for name in ("t_wake_us", "t_release_us", "t_ready_us"):
+        report(name, figures[name])
+    report("band_mv", band * 1e3)
+    print(f"code = {code}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["ac", "tran", "thd", "noise", "sweep"])
+    parser.add_argument("bench", choices=["ac", "tran", "thd", "noise", "sweep", "wake", "power"])
     parser.add_argument("--options", default=SPICE_OPTIONS)
     arguments = parser.parse_args()
     env = environment()
-    benches = {"ac": bench_ac, "tran": bench_tran, "thd": bench_thd, "noise": bench_noise, "sweep": bench_sweep}
+    benches = {"ac": bench_ac, "tran": bench_tran, "thd": bench_thd, "noise": bench_noise, "sweep": bench_sweep,
+               "wake": bench_wake, "power": bench_power}
     bench = benches[arguments.bench]
     try:
         bench(env, arguments.options)

@@ -189,7 +189,7 @@ def bias_deck(env, code, bias_nodes):
                   f"Vt{bit}n t{bit}n_s 0 {(1 - level) * vdd}", f"Rt{bit}n t{bit}n_s t{bit}n 1k"]
     lines += ["", "Xbias vdd 0 en en_n t0 t1 t2 t0n t1n t2n " + " ".join(outputs) + " servo servo bias", ""]
     for net in outputs:
-        lines += [f"Vm_{net} {net} m_{net} 0", f"Xload_{net} vdd 0 m_{net} bn_{net} biasmir"]
+        lines += [f"Vm_{net} {net} m_{net} 0", f"Xload_{net} vdd 0 m_{net} bn_{net} bnc_{net} bpc_{net} biasmir"]
     # Start from zero with a shunt on every node, because at ss_cold the operating point stalls on
     # the isolbox diodes of the bias.
     lines += ["", ".options rshunt=1e12", ".control", "tran 2n 3u uic"]
@@ -244,14 +244,15 @@ VDTA_RUNS = {
     "tn": ("termination", "n"),
     "tz": ("termination", "z"),
 }
-VDTA_TERMINALS = ("p", "n", "z", "xp", "xn")
+VDTA_TERMINALS = {"gyrator": ("p", "n", "z", "xp"), "termination": ("p", "n", "z")}
 
 
 def block_traces():
     """Vectors that the block runs write, each once."""
     traces = []
-    for run, (_, driven) in VDTA_RUNS.items():
-        traces += [f"i(V{terminal}_{run})" for terminal in dict.fromkeys([driven, "z", "xp"])]
+    for run, (configuration, driven) in VDTA_RUNS.items():
+        outputs = ["z", "xp"] if configuration == "gyrator" else ["z"]
+        traces += [f"i(V{terminal}_{run})" for terminal in dict.fromkeys([driven] + outputs)]
     traces += ["i(Vin_f)", "v(out_f)"] + [f"i(Vnode_{node})" for node in NODES]
     return traces
 
@@ -260,30 +261,29 @@ def block_deck(env, currents, passives):
     """Every small-signal block run in one AC analysis, each block in its own copy."""
     vm = float(env["SIGNOFF_VDD"]) / 2
     lines = spice_header(env, "almgyr model block runs")
-    # The unbiased second stage of a termination leaves nodes that only junction leakage defines,
-    # and at ss_cold every operating-point method fails on them. A 100 Tohm shunt on every node fixes that.
-    lines.append(".options rshunt=1e14")
     for run, (configuration, driven) in VDTA_RUNS.items():
         ib = currents[configuration]
         lines += ["", f"* vdta, {configuration}, {driven} driven",
-                  f"Ib_{run} bp_{run} 0 {ib:.6e}", f"Xmir_{run} vdd 0 bp_{run} bn_{run} biasmir"]
-        terminals = VDTA_TERMINALS if configuration == "termination" else VDTA_TERMINALS[:4]
+                  f"Ib_{run} bp_{run} 0 {ib:.6e}",
+                  f"Xmir_{run} vdd 0 bp_{run} bn_{run} bnc_{run} bpc_{run} biasmir"]
+        terminals = VDTA_TERMINALS[configuration]
         if driven == "sn":
             terminals = terminals + ("sn",)
         for terminal in terminals:
             ac = " ac 1" if terminal == driven else ""
             lines.append(f"V{terminal}_{run} {terminal}_{run} 0 dc {vm}{ac}")
-        lines.append(f"Vr_{run} r_{run} 0 {vm}")
+        if configuration == "gyrator":
+            lines.append(f"Vr_{run} r_{run} 0 {vm}")
 
         # Stage 2 of a gyrator vdta senses its own z against the reference, as in vdta a, or the
         # reference against sn, as vdta b does with its z.
         if configuration == "gyrator":
             stage2 = f"r_{run} sn_{run}" if driven == "sn" else f"z_{run} r_{run}"
             lines.append(f"X_{run} vdd 0 p_{run} n_{run} z_{run} {stage2} xp_{run} "
-                         f"bn_{run} bp_{run} bn_{run} bp_{run} vdd 0 vdta_single")
+                         f"bn_{run} bp_{run} bn_{run} bp_{run} bnc_{run} bpc_{run} vdd 0 vdta_single")
         else:
             nodes = " ".join(f"{terminal}_{run}" for terminal in terminals)
-            lines.append(f"X_{run} vdd 0 {nodes} r_{run} bn_{run} bp_{run} 0 vdd vdd 0 vdta")
+            lines.append(f"X_{run} vdd 0 {nodes} bn_{run} bp_{run} bnc_{run} bpc_{run} vdd 0 vdta_z")
 
     lines += ["", "* output follower into the ADC load",
               f"Ib_f ib_f 0 {currents['follower']:.6e}",
@@ -295,7 +295,7 @@ def block_deck(env, currents, passives):
     lines += ["", "* ladder node passives, hold switches open, zero devices on a gyrator's bias line",
               f"Vret_p vret_p 0 {vm}",
               f"Ib_zero bp_zero 0 {currents['gyrator']:.6e}",
-              f"Xmir_zero vdd 0 bp_zero {ZERO_GATE} biasmir"]
+              f"Xmir_zero vdd 0 bp_zero {ZERO_GATE} bnc_zero bpc_zero biasmir"]
     for node in NODES:
         lines.append(f"Vnode_{node} {node} 0 dc {vm} ac 1")
         lines += passives[node]

@@ -24,6 +24,10 @@ Rsig sig vin 10k
 Xdut vbuf 0 vin out ib outbuf
 XCload out 0 cap_cmim w=36.5u l=36.5u
 
+* Give the operating point more iterations and a 1 Tohm shunt on every node, because at -40 C
+* and 3.3 V or more it otherwise stalls on the isolbox diodes of the powered-down bias.
+.option itl1=1000 rshunt=1e12
+
 * Guide the AC operating point to the running bias. With en low the operating point is unique
 * and the transient still starts from zero current.
 .nodeset v(xbias.pgate)={vdd-1.1} v(xbias.ngate)=0.74 v(xbias.vcasc)=1.07 v(xbias.start)=0 v(xbias.start_n)={vdd}

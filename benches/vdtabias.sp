@@ -37,7 +37,7 @@ Xbias vdd_bias 0 en en_n t0 t1 t2 t0n t1n t2n ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 se
 
 * load ib1 with a biasmir and the others with its diode
 Vib bp ib1 0
-Xmirror vdd 0 bp bn biasmir
+Xmirror vdd 0 bp bn bnc bpc biasmir
 XL2 ib2 ib2 vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XL3 ib3 ib3 vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XL4 ib4 ib4 vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -50,10 +50,10 @@ XL8 ib8 ib8 vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 Vp p 0 dc {vm} ac 0.5 pwl(0 0 100n 0 300n {vm})
 Vn n 0 dc {vm} ac -0.5 pwl(0 0 100n 0 300n {vm})
 Vz z 0 dc {vm} ac 0 pwl(0 0 100n 0 300n {vm})
-Vxp xp 0 dc {vm} ac 0 pwl(0 0 100n 0 300n {vm})
-Vxn xn 0 dc {vm} ac 0 pwl(0 0 100n 0 300n {vm})
-Vr vr 0 dc {vm} pwl(0 0 100n 0 300n {vm})
-X1 vdd 0 p n z xp xn vr bn bp bn bp vdd 0 vdta
+Vx x 0 dc {vm} ac 0 pwl(0 0 100n 0 300n {vm})
+Vsp sp 0 dc {vm} pwl(0 0 100n 0 300n {vm})
+Vsn sn 0 dc {vm} pwl(0 0 100n 0 300n {vm})
+X1 vdd 0 p n z sp sn x bn bp bn bp bnc bpc vdd 0 vdta_single
 
 * sense the capacitor corner on a test plate
 * Typical cap_cmim has 1.5 fF/um2 and 40 aF/um of edge.

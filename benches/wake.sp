@@ -13,10 +13,14 @@ Rclk l_clk clk 100
 Ven l_en 0 pwl(0 0 400n 0 402n {vddd})
 Ren l_en en 1k
 
-* trim code 4
-Vtr0 tr0 0 0
-Vtr1 tr1 0 0
-Vtr2 tr2 0 pwl(0 0 100n {vddd})
+* trim code, which benches/ladder.py wake sets to the corner's trimmed code
+.param code=4
+.param bit2={floor(code/4)}
+.param bit1={floor(code/2)-2*bit2}
+.param bit0={code-2*floor(code/2)}
+Vtr0 tr0 0 pwl(0 0 100n {bit0*vddd})
+Vtr1 tr1 0 pwl(0 0 100n {bit1*vddd})
+Vtr2 tr2 0 pwl(0 0 100n {bit2*vddd})
 
 Xctrl vddd 0 clk en tr0 tr1 tr2 bias_en bias_en_n hold hold_n t0 t1 t2 t0n t1n t2n ready ctrl_cosim
 

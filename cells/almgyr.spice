@@ -14,16 +14,17 @@ Xref vdd vss en en_n ib_ref vmid vret vret refbuf
 Xterm in vret vss term50
 
 * source termination, driven from the pin
-Xmir_s vdd vss ib_s bn_s biasmir
-Xvdta_s vdd vss in n1 n1 vdd vdd vmid bn_s ib_s vss vdd en en_n vdta
+Xmir_s vdd vss ib_s bn_s bnc_s bpc_s biasmir
+Xvdta_s vdd vss in n1 n1 bn_s ib_s bnc_s bpc_s en en_n vdta_z
 
 * vret cancellation
-* Two stage-1 vdtas with z tied to n hold vc at (vret + vmid)/2 and load only gates, so vmid carries no signal current.
+* Two vdtas with z tied to n hold vc at (vret + vmid)/2 and load only gates, so vmid carries no signal current.
 * vdta_c then removes the half of v(vret) that reaches the pin.
-Xmir_c vdd vss ib_c bn_c biasmir
-Xvdta_m1 vdd vss vret vc vc vdd vdd vmid bn_c ib_c vss vdd en en_n vdta
-Xvdta_m2 vdd vss vmid vc vc vdd vdd vmid bn_c ib_c vss vdd en en_n vdta
-Xvdta_c vdd vss vmid vc n1 vdd vdd vmid bn_c ib_c vss vdd en en_n vdta
+Xmir_c vdd vss ib_c bn_c bnc_c bpc_c biasmir
+Xvdta_m1 vdd vss vret vc vc bn_c ib_c bnc_c bpc_c en en_n vdta_z
+Xvdta_m2 vdd vss vmid vc vc bn_c ib_c bnc_c bpc_c en en_n vdta_z
+Xvdta_c vdd vss vmid vc n1 bn_c ib_c bnc_c bpc_c en en_n vdta_z
+XCvc vc vss cap_cmim w=12.83u l=12.83u ; 0.25 pF puts the loop of vdta_m1 and vdta_m2 near 110 MHz, below the cascode poles
 
 * ladder
 Xg1 vdd vss n1 n3 c1 vmid ib_g1 en en_n bn_g1 gyrator
@@ -41,13 +42,13 @@ XCg3 c3 cb3 cap_cmim w=22.74u l=22.74u ; 0.82 pF less 41 fF, 82 uH
 * bias line, so the zero's RC moves with 1/gm of the bias diode. That follows the lag of the
 * vdta poles over corners and codes, where a poly resistor would move the wrong way. Each zero device is
 * about 1.07 ns at tt, code 4 (a 1u/1u device reads 30 kohm there).
-XMzero1 cb1 bn_g1 vss vss sg13_hv_nmos w=63u l=1u ng=8 as=14.3p ad=12p ps=82.39u pd=66.04u ; 475 ohm with 2.25 pF
-XMzero2 cb2 bn_g2 vss vss sg13_hv_nmos w=85u l=1u ng=8 as=19.3p ad=16.1p ps=109.9u pd=88.04u ; 355 ohm with 3.07 pF
-XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=22u l=1u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; 1.36 kohm with 0.82 pF
+XMzero1 cb1 bn_g1 vss vss sg13_hv_nmos w=49.6u l=1u ng=8 as=11.3p ad=9.42p ps=65.64u pd=52.64u ; 600 ohm with 2.25 pF
+XMzero2 cb2 bn_g2 vss vss sg13_hv_nmos w=66.4u l=1u ng=8 as=15.1p ad=12.6p ps=86.64u pd=69.44u ; 450 ohm with 3.07 pF
+XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=17.2u l=1u ng=2 as=5.85p ad=3.27p ps=35.76u pd=17.96u ; 1.74 kohm with 0.82 pF
 
 * load termination
-Xmir_l vdd vss ib_l bn_l biasmir
-Xvdta_l vdd vss vmid n6 n6 vdd vdd vmid bn_l ib_l vss vdd en en_n vdta
+Xmir_l vdd vss ib_l bn_l bnc_l bpc_l biasmir
+Xvdta_l vdd vss vmid n6 n6 bn_l ib_l bnc_l bpc_l en en_n vdta_z
 
 * precharge switches
 Xh_n1 vdd vss n1 vret h hn holdsw

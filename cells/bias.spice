@@ -6,16 +6,16 @@
 * from it. Each segment path holds one 10u/0.45u switch in either state, so the three
 * on-resistances (ron, typical) come out of the base and the code steps do not depend on them.
 * The effective width is w + 12 nm and each head adds 35 ohm at w=1u.
-.param r4=38.1k
+.param r4=50.3k
 .param ron=140
 .param rsheet=260
 .param rend=35
 .param wres=1u
-.param rbase={0.775*r4-3*ron}
+.param rbase={0.7525*r4-3*ron}
 .param lbase={(rbase-2*rend)*(wres+0.012u)/rsheet}
-.param lseg0={(0.075*r4-2*rend)*(wres+0.012u)/rsheet}
-.param lseg1={(0.15*r4-2*rend)*(wres+0.012u)/rsheet}
-.param lseg2={(0.30*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lseg0={(0.0825*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lseg1={(0.165*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lseg2={(0.33*r4-2*rend)*(wres+0.012u)/rsheet}
 
 * Every isolbox and every n-well of a bulk-at-source pmos has the size of the drawn device,
 * measured on the kit's Magic generators and checked clean with the kit's KLayout DRC. In um, an
@@ -37,8 +37,8 @@ XMn2 drain2 ngate source2 source2 sg13_hv_nmos w=64u l=0.5u ng=16 as=14.4p ad=12
 XDiso2 source2 vdd vss isolbox w=18.2u l=8.28u
 XMp2 rtop rtop source2 source2 sg13_hv_pmos w=160u l=0.5u ng=16 as=36p ad=30.4p ps=204.6u pd=166.1u ; K = 16 in fingers of XMp1
 XCnwsource2 source2 vss cparasitic c=55f
-XM3 pgate pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; long L keeps the copies insensitive to vdd
-XM4 ngate pgate vdd vdd sg13_hv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; three quarters, XMvc brings the rest
+XM3 pgate pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; long L keeps the copies insensitive to vdd, 16u for Vds margin of XMcas2 at ss_cold
+XM4 ngate pgate vdd vdd sg13_hv_pmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; three quarters, XMvc brings the rest
 
 * Hold the drain of XMn2 at ngate, the drain voltage of XMn1, so that drain-induced barrier
 * lowering cancels. XMvc runs at a quarter of the current in a quarter of the width of XMcas2
@@ -47,7 +47,7 @@ XMcas2 pgate vcasc drain2 drain2 sg13_hv_nmos w=64u l=0.5u ng=16 as=14.4p ad=12.
 XDiso3 drain2 vdd vss isolbox w=18.2u l=8.28u
 XMvc vcasc vcasc ngate ngate sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XDiso4 ngate vdd vss isolbox w=7.64u l=8.28u
-XM7 vcasc pgate vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a quarter of the loop current
+XM7 vcasc pgate vdd vdd sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a quarter of the loop current
 
 * trim the loop resistor
 * The switch bulks stay at vss because the whole string sits within 0.3 V of it.
@@ -91,7 +91,7 @@ XMrqn1 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XDiqn1 rsa vdd vss isolbox w=5u l=8.28u
 XMrqp1 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XCnwqp1 rsa vss cparasitic c=15.8f
-XMrb1 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrb1 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 XMrcpu1 rpu en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; the vdta power-down clamps
 XMrcnd1 rnd en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -106,7 +106,7 @@ XMrqn2 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XDiqn2 rsa vdd vss isolbox w=5u l=8.28u
 XMrqp2 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XCnwqp2 rsa vss cparasitic c=15.8f
-XMrb2 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrb2 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 XMrcpu2 rpu en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrcnd2 rnd en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -116,16 +116,16 @@ XMrcnd2 rnd en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68
 * rta where the vdta's diode XMt1a holds its quad drain, from a diode copy XMrt at the loop
 * current and a stacked diode XMcgb at the density of XMcg. The stack takes its current from the
 * loop, not from the replica, which would leave a second state with servo low and XMcg off.
-XMsrc1 rta pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; copy of XM3
-XMsrc2 rta pgate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; copy of XM3
+XMsrc1 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; copy of XM3
+XMsrc2 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; copy of XM3
 XMcg servo vbp rta vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; runs at the XMsink current
-XMrt rtg rtg vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; the vdta quad diode
+XMrt rtg rtg vdd vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; the vdta quad diode
 XMcgb vbp vbp rtg vdd sg13_hv_pmos w=8u l=1u ng=8 as=1.92p ad=1.92p ps=12.48u pd=12.48u ; XMcg's density at the loop current
 XMtbn vbp ngate tbs tbs sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of XMn1, so the stack runs at the loop current
 XDiso11 tbs vdd vss isolbox w=5u l=8.28u
 XMtbp vss vss tbs tbs sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; copy of XMp1
 XCnwtbs tbs vss cparasitic c=15.8f
-XMsink servo rba vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeps XMcg on
+XMsink servo rba vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps XMcg on, 2u so that the servo falls back from its start-up overshoot within the budget
 XCcomp servo vss cap_cmim w=14u l=14u ; dominant pole of the replica servo, start-up stays monotonic
 
 * copy the current to the outputs

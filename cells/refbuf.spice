@@ -3,7 +3,7 @@
 * Junction areas of multi-finger devices follow the kit's own rule of 0.34u outer and 0.38u shared diffusion strips.
 
 * mirror the 10 uA reference
-XMref ib ib vdd vdd sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 10 uA diode, 8u fingers as the unit of every pmos mirror
+XMref ib ib vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one 8u finger, so every copy carries twice its width's share of ib
 XMpn nb ib vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 5 uA
 XMnref nb nb vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA diode, 4u unit of every nmos mirror
 XMtail tail nb vss vss sg13_hv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; 30 uA
@@ -30,8 +30,8 @@ XMb1 y bp x vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.
 XMb2 x bn y vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA at rest, bulk at vss like XMns2
 
 * drive vret push-pull
-XMp vret x vdd vdd sg13_hv_pmos w=384u l=0.4u ng=24 as=77.76p ad=72.96p ps=425.72u pd=393.12u ; weak inversion at rest for gm, 3 mA at 1.1 V
-XMn vret y vss vss sg13_hv_nmos w=192u l=0.45u ng=24 as=38.88p ad=36.48p ps=217.72u pd=201.12u ; weak inversion at rest, 3 mA at 1.0 V
+XMp vret x vdd vdd sg13_hv_pmos w=384u l=0.4u ng=24 as=77.76p ad=72.96p ps=425.72u pd=393.12u ; moderate inversion at rest (gm/Id 14 to 28 over the corners), 3 mA at 1.1 V
+XMn vret y vss vss sg13_hv_nmos w=192u l=0.45u ng=24 as=38.88p ad=36.48p ps=217.72u pd=201.12u ; moderate inversion at rest, as XMp, 3 mA at 1.0 V
 
 * compensate both gates from vret
 * The 7 kohm in series with each Miller capacitor puts a zero near the pole of the 12.3 pF hold load.

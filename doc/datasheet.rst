@@ -37,9 +37,14 @@ Pins
 Operation
 ---------
 
-When en is low the bias, the mid-rail dividers, the reference buffer and the follower are off, the seven hold switches tie every capacitor node of the ladder to vret, and ready is low. After en rises the sequencer synchronises it in two flops, enables the bias, and keeps the hold switches closed for 16 clock cycles while the bias, vmid and vret settle. It then opens them and raises ready 10 cycles later. At 25 MHz the hold switches open 0.68 to 0.70 us after en and ready rises at 1.08 to 1.10 us (wake bench at the three corners).
+When en is low the bias, the mid-rail dividers, the reference buffer and the follower are off, the seven hold switches tie every capacitor node of the ladder to vret, and ready is low. After en rises the sequencer synchronises it in two flops, enables the bias, and keeps the hold switches closed for 16 clock cycles while the bias, vmid and vret settle. It then opens them and raises ready 10 cycles later. At 25 MHz the hold switches open 0.70 us after en and ready rises at 1.10 us (wake bench at the three corners).
 
 en is the sequencer's only reset. You must hold en low for at least two clock cycles once vddd is valid, so that the synchroniser, the hold counter and ready start from known states.
+
+Supply order
+------------
+
+Bring vddd up before vdd or together with it, and keep en low until vddd is valid. The level shifters that carry bias_en, hold and trim into the vdd domain hold no defined state while vdd is up and vddd is not, so with vdd first the bias can start and the hold switches can open before the sequencer runs. With vddd valid and en low the shifters hold the filter powered down (lshift bench, at most 0.71 nA of static current a shifter).
 
 Trim procedure
 --------------
@@ -48,15 +53,15 @@ The cutoff before trim spreads with the rppd and cap_cmim tolerances and the dev
 
 1. Power the part, hold en low for two clock cycles, set trim to 4 and raise en.
 2. Wait for ready, apply a small sine (for example 20 mVpp at the pin) and measure the gain at 100 kHz and around 10 MHz.
-3. Step the code up when the -3 dB frequency lies below 10 MHz and down when it lies above, and keep the code whose -3 dB frequency lies closest to 10 MHz. One step moves the cutoff by 5 to 8%.
+3. Step the code up when the -3 dB frequency lies below 10 MHz and down when it lies above, and keep the code whose -3 dB frequency lies closest to 10 MHz.
 4. Store the code and drive it on trim[2:0] before every wake-up. The code is registered on every clock edge and sets the bias resistor when the bias starts.
 
-The trim resistor follows R(code) = R4(1 + 0.075(4 - code)), so codes 0 to 7 give 0.77 to 1.29 times the conductance of code 4, and the vdta gm follows at 0.80 to 1.24 times.
+The trim resistor follows R(code) = R4(1 + 0.0825(4 - code)), so codes 0 to 7 give 0.75 to 1.33 times the conductance of code 4, and the vdta gm follows with it. One step moves the cutoff by 6 to 9%.
 
 Results
 -------
 
-Every figure comes from the schematic with estimated wire loads, drawable isolation and n-well loads, from the bench of signoff/almgyr.toml named beside it, in the sign-off run that .ci/run makes on a clean clone, after the trim search at the corner shown and without mismatch. No figure is from an extracted layout yet, because the gyrator core is not drawn.
+Every figure comes from the schematic with estimated wire loads, drawable isolation and n-well loads, from the bench of signoff/almgyr.toml named beside it, in a whole ``signoff run signoff/almgyr.toml`` on the cells as committed, after the trim search at the corner shown and without mismatch. No figure is from an extracted layout yet, because the gyrator core is not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -69,132 +74,160 @@ Every figure comes from the schematic with estimated wire loads, drawable isolat
      - Bench
    * - -3 dB frequency after trim (MHz)
      - 9.2 to 10.8
-     - 10.08 (code 4)
-     - 9.92 (code 7)
-     - 10.14 (code 0)
+     - 9.96 (code 4)
+     - 10.35 (code 7)
+     - 10.18 (code 1)
      - ac
    * - deviation to 7 MHz (dB)
      - at most 1
-     - 0.08
-     - 0.29
-     - 0.27
+     - 0.07
+     - 0.22
+     - 0.23
      - ac
    * - attenuation at 20 MHz (dB)
      - at least 30
-     - 33.4
-     - 33.6
-     - 33.8
+     - 35.3
+     - 32.9
+     - 34.7
+     - ac
+   * - passband gain from the generator at 100 kHz (dB)
+     - none
+     - -12.14
+     - -11.80
+     - -12.51
+     - ac
+   * - resting offset of n6 from vmid (mV)
+     - at most 30, project row
+     - 5.2
+     - 3.4
+     - 6.6
      - ac
    * - two-tone rejection, 20 MHz against 1 MHz (dB)
      - at least 30
-     - 33.6
-     - 33.6
-     - 34.1
+     - 35.4
+     - 32.8
+     - 35.0
      - tran
    * - THD at 1 MHz, 200 mVpp at the pin (dBc)
      - at most -34
-     - -50.2
-     - -49.5
-     - -50.1
+     - -54.8
+     - -51.6
+     - -55.4
      - thd
    * - active power, 1 MHz, 200 mVpp at the pin (mW)
      - at most 7 at tt
-     - 6.64
-     - 6.16
-     - 7.26, not judged
+     - 5.70
+     - 5.39
+     - 6.46, not judged
      - thd
    * - output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms)
      - at most 300 at tt, stretch
-     - 271
+     - 317, unmet
      - not run
      - not run
      - noise
    * - wake-up time (us)
      - at most 1.5
+     - 0.78
+     - 0.76
      - 0.83
-     - 0.85
-     - 0.84
      - wake
    * - power-down current, sequencer cells included (uA)
      - at most 1
      - 0.018
      - 0.009
-     - 0.868
+     - 0.866
      - pd
    * - reference buffer phase margin (deg)
      - at least 60
-     - 73.7
-     - 79.7
-     - 67.3
+     - 86.2
+     - 90.3
+     - 79.6
      - stab
    * - bias replica servo phase margin, worst trim code (deg)
      - at least 60
+     - 68.1
      - 70.0
-     - 72.2
-     - 68.9
+     - 66.9
      - stab
    * - bias start-up to 5% (us)
      - at most 1
-     - 0.46
      - 0.54
-     - 0.24
+     - 0.48
+     - 0.37
      - startup
    * - model against transistors, -3 dB frequency (%)
      - at most 3
-     - 0.64
-     - 0.35
-     - 1.76
+     - 0.59
+     - 1.22
+     - 0.15
      - model
 
-The wake-up time is the later of the hold release and the output's last exit from a band of 1 mV (1% of the 100 mVpp full-scale output) around its final level, with the input at mid-rail. A hold that never opens reads as the end of the record.
+The passband gain from the generator voltage is 0.25 (-12.1 dB at tt), so the full-scale output is 100 mVpp for 200 mVpp at the matched pin. The wake-up time is the later of the hold release and the output's last exit from a band of 1% of that full scale around its final level, with the input at mid-rail. The wake bench derives the band from the gain that the ac run measures at the corner's trimmed code (0.95 to 1.03 mV). A hold that never opens reads as the end of the record.
 
-Over ten fixed-seed mismatch samples at each corner, in the same run, the trimmed cutoff lies within 9.29 to 10.70 MHz, the deviation stays under 0.56 dB and the attenuation above 31.1 dB. Over eight samples at tt the THD stays under -48.4 dBc.
+Active power rises with the input level, because the termination current flows through refbuf. The power bench (``signoff sim signoff/almgyr.toml power --corner tt``) reads, at 1 MHz and tt:
 
-Before trim the cutoff at code 4 spreads by 3.66% (sigma over mean, the same ten samples at tt) and by 3.56% over 30 samples (``make mismatch``), against the 2% at which three sigma would stay inside the trim range at the end codes of the slow and fast corners. This figure is out of reach after three recorded attempts; the trimmed rows hold over every sample run, but the ends of the trim range leave less than three sigma at ss_cold and ff_hot.
+.. list-table::
+   :header-rows: 1
 
-The passband gain at 100 kHz spreads with the match of the two terminations and of each gyrator's transconductors: 0.68 dB (one sigma over 30 samples at tt, ``make mismatch``), from -15.7 to -12.7 dB about -13.9 dB without mismatch. The cutoff and deviation figures are taken from the response normalised at 100 kHz and do not see it.
+   * - Level at the pin (mVpp)
+     - Active power (mW)
+     - THD (dBc)
+   * - 0
+     - 3.84
+     - none
+   * - 100
+     - 4.66
+     - -60.1
+   * - 200
+     - 5.70
+     - -54.8
+   * - 400
+     - 7.81
+     - -49.1
+
+These figures, and the thd bench's, leave out the sequencer's clock power on vddd, about 42 uW at the fast corner with the flow's default activity (logic_power_uw of the flow).
+
+Over ten fixed-seed mismatch samples at each corner, in the same run, the trimmed cutoff lies within 9.24 to 10.28 MHz, the deviation stays under 0.84 dB and the attenuation above 32.9 dB. Over eight samples at tt the THD stays under -50.5 dBc.
+
+Before trim the cutoff at code 4 spreads by 5.03% (sigma over mean, the same ten samples at tt), against the 2% at which three sigma would stay inside the trim range at the end codes of the slow and fast corners. This figure is out of reach after three recorded attempts. The trimmed rows hold over every sample run, but the ends of the trim range leave less than three sigma at ss_cold and ff_hot.
+
+The output noise reads 317 uVrms at tt against the 300 uVrms of the specification's stretch row, which gates nothing. It was 271 uVrms while the passband gain was 0.20. Flicker and thermal noise of the vdta nmos mirrors and the bias make most of it.
+
+At the six crossings of the supply, temperature and process ranges (``make crossings``, see the note on the crossings) the trimmed cutoff lies within 9.59 to 10.13 MHz, the deviation under 0.28 dB and the wake-up time under 0.90 us. At tt, -40 C the resting offset of n6 reads 266.8 mV, which is not mended yet.
 
 Trim table
 ----------
 
-The cutoff in MHz at each code, from ``make sweep`` (schematic, no mismatch). At tt the trim search settles on code 4, at ss_cold on code 7 and at ff_hot on code 0, so the slow and fast corners use the ends of the range.
+The cutoff in MHz at each code, from ``make sweep`` on the cells as committed (schematic, no mismatch). At tt the trim search settles on code 4 and at ff_hot on code 1. At ss_cold the sweep stopped at code 0, whose operating point did not converge in the ac deck, so that column is not given; the ac bench at ss_cold reads 8.08 MHz at code 4 and 10.35 MHz at code 7, its trimmed code. The failed sweep at ss_cold is not mended yet.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
      - tt
-     - ss_cold
      - ff_hot
    * - 0
-     - 8.16
-     - 6.53
-     - 10.14
+     - 7.76
+     - 9.63
    * - 1
-     - 8.56
-     - 6.85
-     - 10.64
+     - 8.21
+     - 10.18
    * - 2
-     - 9.01
-     - 7.21
-     - 11.18
+     - 8.71
+     - 10.80
    * - 3
-     - 9.51
-     - 7.62
-     - 11.78
+     - 9.28
+     - 11.50
    * - 4
-     - 10.08
-     - 8.07
-     - 12.48
+     - 9.96
+     - 12.31
    * - 5
      - 10.73
-     - 8.59
-     - 13.29
+     - 13.27
    * - 6
-     - 11.48
-     - 9.20
-     - 14.23
+     - 11.63
+     - 14.39
    * - 7
-     - 12.38
-     - 9.92
-     - 15.30
+     - 12.75
+     - 15.74

@@ -18,7 +18,7 @@ First review
    * - R1
      - At typical, refbuf's output impedance (about 185 ohm at 20 MHz) lifts the pin to Vg(50 + Zr)/(100 + Zr), 4.6 dB above the matched level at 20 MHz. The two-tone rejection falls to about 29.6 dB and the deviation referred to the generator reaches 3 dB.
      - serious
-     - vdta_c, a first stage from vmid against vret/2 into n1, removes the half of v(vret) that reaches the pin, so the ladder sees Vg/2. vret/2 comes from two matched 50 kohm rppd resistors between vret and vmid. Every filter bench refers the response to the generator voltage.
+     - vdta_c, a first stage from vmid against vc into n1, removes the half of v(vret) that reaches the pin, so the ladder sees Vg/2. vc = (vret + vmid)/2 comes from two vdtas, vdta_m1 and vdta_m2, whose z outputs are tied to their n inputs, so vmid carries no signal current. Every filter bench refers the response to the generator voltage.
      - ac, tran and thd at every corner, measured from the generator voltage. The ac run without vdta_c is kept in the notes (vret cancellation).
    * - R2
      - With binary trim segments R is linear in code, so code 3 nominal cannot give 0.79 to 1.36 of gm, and ff_hot ends at 10.96 MHz.
@@ -104,18 +104,18 @@ Review of the first cut
    * - C3
      - The wake bench stops with 'timestep too small' at two crossings on the unbiased stage 2 of a single-stage vdta.
      - serious
-     - Not fixed yet. The terminations still leave stage 2 of their vdta to leakage, and wake has not been run at the crossings.
-     - None yet.
+     - The terminations use vdta_z, a vdta with stage 1 only, so no node of a single-stage vdta is left to leakage and the benches carry no rshunt (see the note on the floating second stage).
+     - wake at the three corners; the row wake_up_crossings of ``signoff/crossings.toml`` at the two crossings where it stopped; ``make crossings`` at all six (see the note on the crossings).
    * - C4
      - The unused x output of each gyrator vdta drew about 93 uA in all.
      - minor
-     - Each gyrator vdta is now vdta_single, with one output and separate stage-2 inputs, so vdta b takes the inverted output by swapping them. Power at tt fell by about 0.4 mW. The dependence of power on input level is not yet stated.
-     - thd (p_mw at tt).
+     - Each gyrator vdta is vdta_single, with one output and separate stage-2 inputs, so vdta b takes the inverted output by swapping them, and the terminations use vdta_z with no x output. The datasheet states active power with its input level and gives power against input level.
+     - thd (p_mw at tt); the datasheet's table of power against input level.
    * - C5
      - Offsets add along the ladder and n6 rests 110 to 132 mV below vmid, so the hold precharges the ladder away from its running level.
      - minor
-     - Not fixed yet.
-     - None yet.
+     - Every mirror diode and copy of the vdta runs at the same Vds, the copies through output cascodes and the diodes through cascodes of their own in triode (see the notes on the vdta offset and on distortion from the output cascodes).
+     - ac prints the resting offset of n6 (n6_offset_mv), held at 30 mV or less by the project row n6_resting_offset at every corner; the vdta bench prints the output offset of a vdta.
    * - C6
      - The isolboxes of the schematic could not hold their devices. A drawable box adds about 1 degree of excess phase a stage that the schematic did not see.
      - serious
@@ -162,5 +162,78 @@ Review of the next steps
    * - D5
      - ``make test`` runs signoff on one configuration only.
      - serious
-     - Not fixed yet. signoff/ holds one configuration, almgyr.toml.
-     - None yet.
+     - ``make test`` runs ``signoff run`` whole on every configuration in signoff/ (almgyr.toml and crossings.toml). The crossings configuration has its own six corners and keeps only the case that missed at the crossings where it missed.
+     - ``make test``; the ``signoff`` target of the Makefile.
+
+Review of the clean-up
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - Supply current follows the termination current through refbuf (4.0 mA peak at 400 mVpp), so active power depends on the input level, and the thd bench's power leaves out the sequencer's clock power.
+     - minor
+     - The datasheet gives active power against input level and states the sequencer's clock power from the flow's power report (about 42 uW at the fast corner, default activity) as left out of the thd bench.
+     - power bench (``signoff sim signoff/almgyr.toml power --corner tt``); flow (logic_power_uw).
+   * - E2
+     - The bias cascode XMcas2 had 77 mV of Vds margin at ss_cold, code 7, and the vdta output resistance there was 320 kohm.
+     - minor
+     - The pmos devices on pgate are twice as wide (see the note on the bias cascode margin), and the vdta outputs are cascoded (above 20 Mohm).
+     - stab (cas2_margin_v, project row bias_cascode_margin); vdta (project rows vdta_z_resistance and vdta_x_resistance).
+   * - E3
+     - The level shifter's bench was in no configuration, and its state is undefined while vdd is up and vddd is not.
+     - minor
+     - The lshift bench runs in both configurations with project rows on its edges and static current. The datasheet states the supply order: vddd up before or with vdd, en low.
+     - lshift (lshift_rise, lshift_fall, lshift_static_current).
+   * - E4
+     - The passband gain was 0.20, not the datasheet's 0.25, and the wake band was not derived from it.
+     - minor
+     - With the outputs cascoded the gyrators lose no gain at DC and the gain is 0.25 (-12.1 dB at tt). The wake band is 1% of the full-scale output, derived in the wake bench from the measured gain.
+     - ac (gain_db); wake (band_mv).
+   * - E5
+     - The wake bench ran code 4 at every corner.
+     - minor
+     - The wake bench runs the trim search first and wakes the filter at the corner's code.
+     - wake (code).
+   * - E6
+     - measure.read_wrdata did not check that the repeated x columns equal the first.
+     - minor
+     - It rejects an x column that differs from the first.
+     - tests/test_measure.py with tests/cases/wrdata_differing_x.txt.
+   * - E7
+     - The R1 row described a resistor divider for vret/2, and a refbuf comment called its output devices weakly inverted.
+     - minor
+     - Both corrected.
+     - Read in the review table and in cells/refbuf.spice.
+   * - E8
+     - With output cascodes the unity-gain loops of vdta_m1 and vdta_m2 on vc oscillated from rail to rail.
+     - serious
+     - 0.25 pF on vc (see the note on the oscillation of the cancellation loop).
+     - ac, thd and wake at every corner; ``make crossings``.
+   * - E9
+     - Output cascodes alone took the thd bench at tt to -41.5 dBc.
+     - serious
+     - Cascodes of their own for the mirror diodes (see the note on distortion from the output cascodes).
+     - thd at every corner.
+   * - E10
+     - With the cascodes, active power at tt reached 7.13 mW, and the lower currents that mended it raised refbuf's impedance in the band, so mismatch left a residue of the vret cancellation (1.42 dB of deviation at ff_hot, sample 9), slowed the bias start-up to 1.04 us at tt and raised the output noise.
+     - serious
+     - Mirror ratio of 1.25 set by finger count, refbuf at twice its reference current, XMsink at 2u (see the notes on the mirror ratio, the reference buffer impedance and the servo overshoot). The output noise, a stretch row that gates nothing, stays unmet and is printed as such.
+     - thd (p_mw); ac mismatch rows at the three corners; startup; noise.
+   * - E11
+     - The wake bench ran on with the sequencer undriven when the Icarus file of the co-simulation was missing, because d_cosim only warns.
+     - serious
+     - The wake bench fails when the file is missing, and the Makefile's signoff target builds it first.
+     - wake.
+   * - E12
+     - The outbuf bench's operating point failed at ss, 3.63 V, -40 C and at tt, -40 C.
+     - minor
+     - More iterations and a 1 Tohm shunt in the bench (see the note on the follower bench when cold).
+     - ``make crossings``.

@@ -55,3 +55,8 @@ grep -h "^corner " "$work"/sta_slow.log "$work"/sta_fast.log | awk -v drc="$drc"
     printf "hold_slack_ns = %.3f\n", (hold[1] < hold[2] ? hold[1] : hold[2])
     printf "violations = %d\n", drc + worst
   }' || { echo "flow: timing figures missing"; exit 1; }
+
+# Take the larger power estimate of both corners, at the clock rate of the constraints
+awk '$1 == "Total" && NF == 6 { n++; if ($5 > worst) worst = $5 }
+  END { if (n != 2) exit 1; printf "logic_power_uw = %.1f\n", worst * 1e6 }' \
+  "$work"/power_slow.rpt "$work"/power_fast.rpt || { echo "flow: power estimate missing"; exit 1; }

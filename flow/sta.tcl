@@ -14,6 +14,9 @@ report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 report_check_types -violators -max_slew -max_capacitance -max_fanout
 
+# Estimate the power at the clock rate, other inputs at the default activity
+report_power -digits 6 > $::env(WORK)/power_$::env(CORNER).rpt
+
 # Print the figures of this corner
 set setup [sta::time_sta_ui [sta::worst_slack_cmd max]]
 set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]

@@ -1,6 +1,7 @@
 """Filter measurements"""
 
 import math
+import re
 
 import numpy as np
 
@@ -37,7 +38,39 @@ def read_wrdata(path, columns):
     x = data[:, 0]
     if np.any(np.diff(x) <= 0):
         raise MeasureError(f"{path}: x does not rise")
+
+    # check that every trace was written against the same x
+    for k in range(1, columns):
+        if not np.array_equal(data[:, 2 * k], x):
+            raise MeasureError(f"{path}: x of trace {k + 1} differs from the first")
     return x, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def read_node_voltages(lines):
+    """Node voltages by name from the .ic lines that ngspice's wrnodev writes."""
+    voltages = {}
+    for line in lines:
+        match = re.match(r"\.ic v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", line.strip())
+        if not match:
+            raise MeasureError(f"not a node voltage: {line.strip()}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"not a number: {line.strip()}")
+        if not math.isfinite(value):
+            raise MeasureError(f"not finite: {line.strip()}")
+        voltages[match.group(1)] = value
+    if not voltages:
+        raise MeasureError("no node voltages")
+    return voltages
+
+
+def resting_offset(voltages, node, reference):
+    """Magnitude of a node's resting voltage from its reference, in volts."""
+    missing = [name for name in (node, reference) if name not in voltages]
+    if missing:
+        raise MeasureError(f"no resting voltage of {' '.join(missing)}")
+    return abs(voltages[node] - voltages[reference])
 
 
 def _check_response(freq, gain_db):

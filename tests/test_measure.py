@@ -204,6 +204,17 @@ def test_read_wrdata_case():
     assert gain.tolist() == [-12.0, -12.1, -15.0]
 
 
+def test_read_wrdata_three_traces():
+    time, traces = measure.read_wrdata(os.path.join(CASES, "wrdata_three_traces.txt"), 3)
+    assert time.tolist() == [0.0, 1e-9, 2e-9]
+    assert [trace.tolist() for trace in traces] == [[1.0, 2.0, 3.0], [-1.0, -2.0, -3.0], [0.5, 0.25, 0.125]]
+
+
+def test_read_wrdata_differing_x_fails():
+    with pytest.raises(measure.MeasureError, match="trace 3"):
+        measure.read_wrdata(os.path.join(CASES, "wrdata_differing_x.txt"), 3)
+
+
 def test_read_wrdata_garbled_fails():
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"), 1)
@@ -217,3 +228,36 @@ def test_read_wrdata_missing_fails():
 def test_read_wrdata_empty_fails():
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(os.path.join(CASES, "wrdata_empty.txt"), 1)
+
+
+# resting offsets
+def read_ic(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return [line for line in handle if line.startswith(".ic ")]
+
+
+def test_resting_offset_of_known_state():
+    voltages = measure.read_node_voltages(read_ic("resting_known.ic"))
+    assert measure.resting_offset(voltages, "x1.n6", "x1.vmid") == pytest.approx(0.0062, abs=1e-9)
+
+
+def test_resting_offset_is_a_magnitude_both_ways():
+    voltages = {"a": 1.70, "b": 1.65}
+    assert measure.resting_offset(voltages, "a", "b") == pytest.approx(0.05)
+    assert measure.resting_offset(voltages, "b", "a") == pytest.approx(0.05)
+
+
+def test_resting_offset_missing_node_fails():
+    voltages = measure.read_node_voltages(read_ic("resting_known.ic"))
+    with pytest.raises(measure.MeasureError):
+        measure.resting_offset(voltages, "x1.n5", "x1.vmid")
+
+
+def test_node_voltages_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_node_voltages(read_ic("resting_garbled.ic"))
+
+
+def test_node_voltages_empty_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_node_voltages([])

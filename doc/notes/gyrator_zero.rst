@@ -60,3 +60,5 @@ The table gives the ac deck of benches/ladder.py at each corner and crossing, ru
      - 0.05
 
 Without the zero device, with the drawable isolation and the first cut's gyrator vdtas, the same runs read up to 1.37 dB (ff, 2.97 V, 105 C, code 0). Over the ten mismatch samples of the ac bench at each locked corner the deviation stays under 0.57 dB, and over 30 samples at tt under 0.53 dB.
+
+With the vdta cascodes the zero devices were made smaller (XMzero1 49.6u, XMzero2 66.4u, XMzero3 17.2u, all L = 1u), because the cascoded outputs no longer load the capacitor node and less zero brought the peaking at ff_hot down. The table above is from before that change; the current figures at the three corners are in the datasheet and at the crossings in the note on the crossings.

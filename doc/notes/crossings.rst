@@ -1,0 +1,65 @@
+Crossings
+=========
+
+The three locked corners put slow MOS with low supply, cold and worst-case passives against fast MOS with high supply, hot and best-case passives. ``make crossings`` runs each block's shortest bench and the filter's ac and wake at the other crossings of the specification's ranges, the six corners of signoff/crossings.toml, and keeps each run in build/crossings. The tables below come from ``make crossings`` on the cells as committed with this note, schematic, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Cutoff (MHz)
+     - dev_db
+     - Attenuation at 20 MHz (dB)
+     - n6 offset (mV)
+     - Wake-up (us)
+   * - ss, 3.63 V, -40 C (ss_high_cold)
+     - 6
+     - 9.59
+     - 0.25
+     - 36.7
+     - 4.0
+     - 0.82
+   * - ff, 2.97 V, 105 C (ff_low_hot)
+     - 1
+     - 10.13
+     - 0.28
+     - 35.0
+     - 5.8
+     - 0.83
+   * - ss MOS, bcs passives, 3.3 V, 27 C (ss_bcs)
+     - 1
+     - 10.04
+     - 0.17
+     - 35.3
+     - 4.4
+     - 0.78
+   * - ff MOS, wcs passives, 3.3 V, 27 C (ff_wcs)
+     - 6
+     - 9.75
+     - 0.20
+     - 36.0
+     - 5.7
+     - 0.83
+   * - tt, -40 C (tt_cold)
+     - 4
+     - 10.05
+     - 0.10
+     - 34.8
+     - 266.8
+     - 0.90
+   * - tt, 105 C (tt_hot)
+     - 4
+     - 9.74
+     - 0.06
+     - 36.4
+     - 6.4
+     - 0.78
+
+Wake-up is shown at every crossing. The hold switches open 0.70 us after en and ready rises at 1.10 us at each.
+
+At tt, -40 C the resting offset of n6 at the end of the ac bench's power-up transient reads 266.8 mV, over the 30 mV of the project row n6_resting_offset, while the linearised response there is normal. The case is listed in signoff/pending with this run as its record and is not mended yet. A longer-mirror variant showed the same kind of unsettled power-up at tt (see the note on longer nmos mirrors).
+
+The block benches ran at every crossing. The vdta bench reads an output offset of 0.08 to 0.11 uA, 3.0 to 3.9 degrees of excess phase a stage and at least 0.43 V of Vds margin. The bias starts within 0.27 to 0.77 us, refbuf keeps 81 to 88 degrees of phase margin and the replica servo at least 67 degrees. The output follower draws 78 to 126 uA with 66 to 94 MHz of bandwidth, and the level shifter switches within 2.6 ns with at most 0.54 nA of static current.
+
+Before the terminations used vdta_z, the wake bench stopped with 'timestep too small' at ss_high_cold and ss_bcs. signoff/crossings.toml keeps those two cases as the row wake_up_crossings, so that ``make test`` runs them.
