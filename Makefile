@@ -3,6 +3,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/almgyr.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNERS := tt ss_cold ff_hot
 MAIN_BENCHES := ac tran thd noise wake pd stab startup
 
@@ -12,7 +14,7 @@ MAIN_BENCHES := ac tran thd noise wake pd stab startup
 CROSSINGS := ss_high_cold,ff_low_hot,ss_bcs,ff_wcs,tt_cold,tt_hot
 CROSSING_BENCHES := vdta vdtabias startup stab outbuf lshift ac wake
 
-.PHONY: all typical test unit signoff vdta-bench sweep mismatch crossings clean
+.PHONY: all typical test unit layout layout-check signoff vdta-bench sweep mismatch crossings clean
 
 all: typical
 
@@ -27,10 +29,27 @@ typical: cosim
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: cosim flow unit logic signoff
+test: cosim flow unit logic layout-check signoff
+
+# the drawn gyrator core: GDS, Magic cells, extracted netlists, and the netlist that the benches take
+layout:
+	@mkdir -p build
+	$(MAGIC) layout/gyrator.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep '^gyrator:' build/layout.log
+	$(PYTHON_EXE) scripts/core_netlist.py build/layout/gyrator_pex.spice build/gds/gyrator.gds \
+	  cells/gyrator.spice build/layout/gyrator.spice
+
+# the project's own checks of the core: LVS without the isolboxes, the rings, and two kit rules
+layout-check: layout
+	$(PYTHON_EXE) scripts/check_core.py
+	$(PYTHON_EXE) scripts/kit_rules.py build/gds/gyrator.gds
+
+# the layout picture of the datasheet
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/gyrator.gds doc/gyrator_layout.png
 
 # every configuration in signoff/, each whole; a limits file is included by its configuration
-signoff: cosim
+signoff: cosim layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

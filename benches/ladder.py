@@ -55,7 +55,6 @@ def circuit(env, code, source, options, ramp=False):
         f"* almgyr filter bench, code {code}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/cells/gyrator.spice",
         f".include {ROOT}/cells/almgyr.spice",
     ]
     if options:

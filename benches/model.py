@@ -78,6 +78,31 @@ def instance(line):
     return words[0], words[1:cell_at], words[cell_at], words[cell_at + 1:]
 
 
+def port_capacitance(gyrator):
+    """Capacitance of the core's wiring on ports a, b and c, each coupling counted as to ground.
+
+    The extracted core holds its wiring as plain capacitors, which the vdta block runs of the
+    schematic do not see. A schematic core has none, and reads zero.
+    """
+    scale = {"a": 1e-3, "f": 1.0, "p": 1e3}
+    totals = {"a": 0.0, "b": 0.0, "c": 0.0}
+    for line in gyrator[1:]:
+        fields = line.split()
+        if not fields[0].upper().startswith("C"):
+            continue
+        if len(fields) < 4:
+            raise ModelError(f"unreadable capacitor in the gyrator core: {line}")
+        value = fields[3]
+        try:
+            femto = float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value) * 1e15
+        except (KeyError, ValueError):
+            raise ModelError(f"unreadable capacitor in the gyrator core: {line}")
+        for port in totals:
+            if port in fields[1:3]:
+                totals[port] += femto
+    return totals
+
+
 def ladder_netlist(top_path, gyrator_path):
     """Passive elements on each ladder node, the gyrator wiring and the bias outputs of the top level.
 
@@ -98,6 +123,10 @@ def ladder_netlist(top_path, gyrator_path):
         if cell == "gyrator":
             mapping = dict(zip(ports, nodes))
             gyrators.append((mapping["a"], mapping["b"], mapping["c"]))
+            for port, capacitance in port_capacitance(gyrator).items():
+                if capacitance > 0:
+                    passives[mapping[port]].append(
+                        f"XCcore_{name}_{port} {mapping[port]} 0 cparasitic c={capacitance:.4g}f")
             if "bn" in mapping:
                 bias_lines.add(mapping["bn"])
             for inner in gyrator[1:]:
@@ -253,6 +282,7 @@ def block_traces():
     for run, (configuration, driven) in VDTA_RUNS.items():
         outputs = ["z", "xp"] if configuration == "gyrator" else ["z"]
         traces += [f"i(V{terminal}_{run})" for terminal in dict.fromkeys([driven] + outputs)]
+    traces += ["i(Va_gc)", "i(Vc_ga)"]
     traces += ["i(Vin_f)", "v(out_f)"] + [f"i(Vnode_{node})" for node in NODES]
     return traces
 
@@ -284,6 +314,17 @@ def block_deck(env, currents, passives):
         else:
             nodes = " ".join(f"{terminal}_{run}" for terminal in terminals)
             lines.append(f"X_{run} vdd 0 {nodes} bn_{run} bp_{run} bnc_{run} bpc_{run} vdd 0 vdta_z")
+
+    # The drawn core adds lag on its inner nodes that a vdta of the schematic does not have, so
+    # the lags come from the core itself: c driven with a held, then a driven with c held.
+    for run, driven in (("gc", "c"), ("ga", "a")):
+        lines += ["", f"* gyrator core, {driven} driven",
+                  f"Ib_{run} ib_{run} 0 {currents['gyrator']:.6e}",
+                  f"Vr_{run} r_{run} 0 {vm}"]
+        for terminal in ("a", "b", "c"):
+            ac = " ac 1" if terminal == driven else ""
+            lines.append(f"V{terminal}_{run} {terminal}_{run} 0 dc {vm}{ac}")
+        lines.append(f"Xcore_{run} vdd 0 a_{run} b_{run} c_{run} r_{run} ib_{run} vdd 0 bn_{run} gyrator")
 
     lines += ["", "* output follower into the ADC load",
               f"Ib_f ib_f 0 {currents['follower']:.6e}",
@@ -348,20 +389,22 @@ def block_parameters(freq, values):
         return -vectors[f"i(V{terminal}_{run})"]
 
     # gyrator vdta
-    # Vdta a drives stage 1 at n and stage 2 at sp, vdta b at p and sn, so each lag is the mean of
-    # the two ways in.
+    # The schematic vdta gives the transconductances, terminal loads and its own lags (printed);
+    # the lags that the model takes are the drawn core's.
     gm1 = vectors["i(Vz_gp)"]
     gm2 = vectors["i(Vxp_gz)"]
     parameters["GM1"] = positive("gm1", gm1[low].real)
     parameters["GM2"] = positive("gm2", gm2[low].real)
     positive("gm1 from n", -vectors["i(Vz_gn)"][low].real)
     positive("gm2 from sn", -vectors["i(Vxp_gs)"][low].real)
-    notes["gm1_p_phase_deg"], tau1_p = lag(gm1, freq)
-    notes["gm1_n_phase_deg"], tau1_n = lag(vectors["i(Vz_gn)"], freq)
-    notes["gm2_sp_phase_deg"], tau2_sp = lag(gm2, freq)
-    notes["gm2_sn_phase_deg"], tau2_sn = lag(vectors["i(Vxp_gs)"], freq)
-    parameters["TAU1"] = (tau1_p + tau1_n) / 2
-    parameters["TAU2"] = (tau2_sp + tau2_sn) / 2
+    notes["gm1_p_phase_deg"], _ = lag(gm1, freq)
+    notes["gm1_n_phase_deg"], _ = lag(vectors["i(Vz_gn)"], freq)
+    notes["gm2_sp_phase_deg"], _ = lag(gm2, freq)
+    notes["gm2_sn_phase_deg"], _ = lag(vectors["i(Vxp_gs)"], freq)
+    notes["core_gm1_phase_deg"], parameters["TAU1"] = lag(vectors["i(Va_gc)"], freq)
+    notes["core_gm2_phase_deg"], parameters["TAU2"] = lag(vectors["i(Vc_ga)"], freq)
+    positive("core gm1", abs(vectors["i(Va_gc)"][low].real))
+    positive("core gm2", abs(vectors["i(Vc_ga)"][low].real))
     parameters["GO_Z"] = positive("go_z", admittance("gz", "z")[low].real)
     parameters["GO_X"] = positive("go_x", admittance("gx", "xp")[low].real)
     parameters["C_Z"] = positive("c_z", admittance("gz", "z")[high].imag / omega)
@@ -410,7 +453,7 @@ def block_parameters(freq, values):
 def block_runs(env, code):
     """Bias at the code, then the vdta, follower and node passives at its currents."""
     passives, bias_nodes = ladder_netlist(os.path.join(ROOT, "cells", "almgyr.spice"),
-                                          os.path.join(ROOT, "cells", "gyrator.spice"))
+                                          os.path.join(ROOT, "build", "layout", "gyrator.spice"))
     currents = bias_currents(env, code, bias_nodes)
     ladder.run_ngspice(block_deck(env, currents, passives), "model_blocks", NGSPICE_TIMEOUT_S)
     freq, values = read_complex(os.path.join(env["SIGNOFF_DIR"], "model_blocks.txt"), len(block_traces()))

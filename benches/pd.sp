@@ -1,5 +1,4 @@
 * power-down current
-.include $ROOT/cells/gyrator.spice
 .include $ROOT/cells/almgyr.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/flow/almgyr_ctrl.cir

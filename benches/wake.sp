@@ -1,5 +1,4 @@
 * wake-up from power-down
-.include $ROOT/cells/gyrator.spice
 .include $ROOT/cells/almgyr.spice
 .include $ROOT/benches/ctrl_cosim.inc
 * supplies ramp from zero, so the bench starts from the power-down state as the chip does

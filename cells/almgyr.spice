@@ -15,12 +15,20 @@ Xterm in vret vss term50
 
 * source termination, driven from the pin
 Xmir_s vdd vss ib_s bn_s bnc_s bpc_s biasmir
+XCw_mir_ib_s ib_s vss cparasitic c=5f
+XCw_mir_bn_s bn_s vss cparasitic c=5f
+XCw_mir_bnc_s bnc_s vss cparasitic c=5f
+XCw_mir_bpc_s bpc_s vss cparasitic c=5f
 Xvdta_s vdd vss in n1 n1 bn_s ib_s bnc_s bpc_s en en_n vdta_z
 
 * vret cancellation
 * Two vdtas with z tied to n hold vc at (vret + vmid)/2 and load only gates, so vmid carries no signal current.
 * vdta_c then removes the half of v(vret) that reaches the pin.
 Xmir_c vdd vss ib_c bn_c bnc_c bpc_c biasmir
+XCw_mir_ib_c ib_c vss cparasitic c=5f
+XCw_mir_bn_c bn_c vss cparasitic c=5f
+XCw_mir_bnc_c bnc_c vss cparasitic c=5f
+XCw_mir_bpc_c bpc_c vss cparasitic c=5f
 Xvdta_m1 vdd vss vret vc vc bn_c ib_c bnc_c bpc_c en en_n vdta_z
 Xvdta_m2 vdd vss vmid vc vc bn_c ib_c bnc_c bpc_c en en_n vdta_z
 Xvdta_c vdd vss vmid vc n1 bn_c ib_c bnc_c bpc_c en en_n vdta_z
@@ -30,24 +38,28 @@ XCvc vc vss cap_cmim w=12.83u l=12.83u ; 0.25 pF puts the loop of vdta_m1 and vd
 Xg1 vdd vss n1 n3 c1 vmid ib_g1 en en_n bn_g1 gyrator
 Xg2 vdd vss n3 n5 c2 vmid ib_g2 en en_n bn_g2 gyrator
 Xg3 vdd vss n5 n6 c3 vmid ib_g3 en en_n bn_g3 gyrator
-XC1 n1 vss cap_cmim w=22.56u l=22.56u ; 0.82 pF less 53 fF of vdta terminals, switch and wire
-XC3 n3 vss cap_cmim w=44.85u l=44.85u ; 3.07 pF less 45 fF
-XC5 n5 vss cap_cmim w=38.29u l=38.29u ; 2.25 pF less 45 fF
-XCg1 c1 cb1 cap_cmim w=38.32u l=38.32u ; 2.25 pF less 41 fF, 225 uH at 100 uS
-XCg2 c2 cb2 cap_cmim w=44.88u l=44.88u ; 3.07 pF less 41 fF, 307 uH
-XCg3 c3 cb3 cap_cmim w=22.74u l=22.74u ; 0.82 pF less 41 fF, 82 uH
+XC1 n1 vss cap_cmim w=21.21u l=21.21u ; 0.82 pF less 53 fF of vdta terminals, switch and wire, less 89 fF of the drawn core
+XC3 n3 vss cap_cmim w=42.97u l=42.97u ; 3.07 pF less 45 fF, less 249 fF of two drawn cores
+XC5 n5 vss cap_cmim w=36.07u l=36.07u ; 2.25 pF less 45 fF, less 249 fF of two drawn cores
+XCg1 c1 cb1 cap_cmim w=35.94u l=35.94u ; 2.25 pF less 41 fF and 266 fF of the drawn core, 225 uH at 100 uS
+XCg2 c2 cb2 cap_cmim w=42.87u l=42.87u ; 3.07 pF less 41 fF and 266 fF, 307 uH
+XCg3 c3 cb3 cap_cmim w=18.46u l=18.46u ; 0.82 pF less 41 fF and 266 fF, 82 uH
 
 * cancel the gyrators' excess phase
 * Each gyrator capacitor returns to vss through an nmos in triode whose gate sits on its gyrator's
 * bias line, so the zero's RC moves with 1/gm of the bias diode. That follows the lag of the
 * vdta poles over corners and codes, where a poly resistor would move the wrong way. Each zero device is
-* about 1.07 ns at tt, code 4 (a 1u/1u device reads 30 kohm there).
-XMzero1 cb1 bn_g1 vss vss sg13_hv_nmos w=49.6u l=1u ng=8 as=11.3p ad=9.42p ps=65.64u pd=52.64u ; 600 ohm with 2.25 pF
-XMzero2 cb2 bn_g2 vss vss sg13_hv_nmos w=66.4u l=1u ng=8 as=15.1p ad=12.6p ps=86.64u pd=69.44u ; 450 ohm with 3.07 pF
-XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=17.2u l=1u ng=2 as=5.85p ad=3.27p ps=35.76u pd=17.96u ; 1.74 kohm with 0.82 pF
+* about 3.0 ns at tt, code 4 (a 1u/1u device reads 30 kohm there), to cancel the lag of the drawn core.
+XMzero1 cb1 bn_g1 vss vss sg13_hv_nmos w=19.6u l=1u ng=2 as=4.41p ad=3.72p ps=25.9u pd=21.5u ; width in proportion to the drawn capacitor, so every zero has one time constant
+XMzero2 cb2 bn_g2 vss vss sg13_hv_nmos w=27.6u l=1u ng=2 as=6.21p ad=5.24p ps=36.2u pd=29.9u
+XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u
 
 * load termination
 Xmir_l vdd vss ib_l bn_l bnc_l bpc_l biasmir
+XCw_mir_ib_l ib_l vss cparasitic c=5f
+XCw_mir_bn_l bn_l vss cparasitic c=5f
+XCw_mir_bnc_l bnc_l vss cparasitic c=5f
+XCw_mir_bpc_l bpc_l vss cparasitic c=5f
 Xvdta_l vdd vss vmid n6 n6 bn_l ib_l bnc_l bpc_l en en_n vdta_z
 
 * precharge switches

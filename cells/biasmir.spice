@@ -15,8 +15,4 @@ XMcpn bpc bn vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMsp2 bpc bpc bpc_mid vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the output cascode at 2.5 over 7.8 of its width
 XMsp1 bpc_mid bpc_mid vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the quad pmos diode at the same density
 
-XCw_bp bp vss cparasitic c=5f
-XCw_bn bn vss cparasitic c=5f
-XCw_bnc bnc vss cparasitic c=5f
-XCw_bpc bpc vss cparasitic c=5f
 .ends biasmir

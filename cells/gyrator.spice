@@ -10,5 +10,4 @@ Xa vdd vss vr c a a vr c bn ib bn ib bnc bpc en en_n vdta_single
 * vdta b senses node b and returns +gm*v(c) into it
 Xb vdd vss c vr b vr b c bn ib bn ib bnc bpc en en_n vdta_single
 
-XCw_c c vss cparasitic c=5f
 .ends gyrator

@@ -3,7 +3,7 @@
 
 * stage 1 followers on p
 XMf1pu vss p pu1 pu1 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half the quad pmos at half its current, so the loop sets 10 uA
-XCnw1pu pu1 vss cparasitic c=10.6f ; junction of its own 3.44 x 7.72 um n-well at 2.65 V, from the kit deep n-well diode
+XDnw1pu pu1 pu1 vss isolbox w=3.44u l=6.72u ; junction of its own n-well to the substrate, at the drawn size; the p-well terminal is tied to the well
 XMs1pu pu1 bp1 vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA, half the 8u/1u bias diode
 XMf1pd vdd p pd1 pd1 sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same density as the bias reference device
 XMs1pd pd1 bn1 vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA, half the 4u/1u bias diode
@@ -11,7 +11,7 @@ XDi1pd pd1 vdd vss isolbox w=5u l=6.28u ; smallest deep n-well that passes the k
 
 * stage 1 followers on n
 XMf1nu vss n nu1 nu1 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCnw1nu nu1 vss cparasitic c=10.6f
+XDnw1nu nu1 nu1 vss isolbox w=3.44u l=6.72u
 XMs1nu nu1 bp1 vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMf1nd vdd n nd1 nd1 sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs1nd nd1 bn1 vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -23,7 +23,7 @@ XMt1ac ta1 bpc ta1c vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.1
 XMq1an ta1 pu1 sa1 sa1 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the follower, 10 uA quiescent
 XDi1a sa1 vdd vss isolbox w=5u l=8.28u ; drawn size, as the followers
 XMq1ap ba1 nd1 sa1 sa1 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; twice the follower, gm close to the nmos
-XCnw1a sa1 vss cparasitic c=15.8f ; 3.44 x 12.72 um n-well at 1.65 V
+XDnw1ap sa1 sa1 vss isolbox w=3.44u l=12.72u
 XMb1a ba1 ba1 vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; balances branch b
 
 * stage 1 quad, branch b rises with n-p
@@ -31,7 +31,7 @@ XMt1b tb1 tb1 vdd vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.12u
 XMq1bn tb1 nu1 sb1 sb1 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDi1b sb1 vdd vss isolbox w=5u l=8.28u
 XMq1bp bb1 pd1 sb1 sb1 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XCnw1b sb1 vss cparasitic c=15.8f
+XDnw1bp sb1 sb1 vss isolbox w=3.44u l=12.72u
 XMb1b bb1c bb1 vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 0.5u for phase, the output cascodes give the output resistance
 XMb1bc bb1 bnc bb1c vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMt1ac
 
@@ -44,7 +44,7 @@ XMz1nc z bnc zn vss sg13_hv_nmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2
 
 * stage 2 followers on sp
 XMf2pu vss sp pu2 pu2 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCnw2pu pu2 vss cparasitic c=10.6f
+XDnw2pu pu2 pu2 vss isolbox w=3.44u l=6.72u
 XMs2pu pu2 bp2 vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMf2pd vdd sp pd2 pd2 sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs2pd pd2 bn2 vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -52,7 +52,7 @@ XDi2pd pd2 vdd vss isolbox w=5u l=6.28u
 
 * stage 2 followers on sn
 XMf2nu vss sn nu2 nu2 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCnw2nu nu2 vss cparasitic c=10.6f
+XDnw2nu nu2 nu2 vss isolbox w=3.44u l=6.72u
 XMs2nu nu2 bp2 vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMf2nd vdd sn nd2 nd2 sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs2nd nd2 bn2 vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -64,7 +64,7 @@ XMt2ac ta2 bpc ta2c vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.1
 XMq2an ta2 pu2 sa2 sa2 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDi2a sa2 vdd vss isolbox w=5u l=8.28u
 XMq2ap ba2 nd2 sa2 sa2 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XCnw2a sa2 vss cparasitic c=15.8f
+XDnw2ap sa2 sa2 vss isolbox w=3.44u l=12.72u
 XMb2a ba2 ba2 vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 
 * stage 2 quad, branch b rises with sn-sp
@@ -72,7 +72,7 @@ XMt2b tb2 tb2 vdd vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.12u
 XMq2bn tb2 nu2 sb2 sb2 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDi2b sb2 vdd vss isolbox w=5u l=8.28u
 XMq2bp bb2 pd2 sb2 sb2 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XCnw2b sb2 vss cparasitic c=15.8f
+XDnw2bp sb2 sb2 vss isolbox w=3.44u l=12.72u
 XMb2b bb2c bb2 vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 XMb2bc bb2 bnc bb2c vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMt2ac
 
@@ -89,42 +89,11 @@ XMxnc x bnc xn vss sg13_hv_nmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
 * pulled to the rail that turns the quad devices off.
 XMc1pu pu1 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; smallest, adds under 1 fF
 XMc1nu nu1 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMc1pd pd1 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMc1nd nd1 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc1pd pd1 en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc1nd nd1 en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMc2pu pu2 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMc2nu nu2 en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMc2pd pd2 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMc2nd nd2 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc2pd pd2 en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc2nd nd2 en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire loads
-XCw_pu1 pu1 vss cparasitic c=1f
-XCw_pd1 pd1 vss cparasitic c=1f
-XCw_nu1 nu1 vss cparasitic c=1f
-XCw_nd1 nd1 vss cparasitic c=1f
-XCw_ta1 ta1 vss cparasitic c=1f
-XCw_ta1c ta1c vss cparasitic c=0.5f
-XCw_sa1 sa1 vss cparasitic c=0.5f
-XCw_sb1 sb1 vss cparasitic c=0.5f
-XCw_ba1 ba1 vss cparasitic c=1f
-XCw_tb1 tb1 vss cparasitic c=1f
-XCw_bb1 bb1 vss cparasitic c=1f
-XCw_bb1c bb1c vss cparasitic c=0.5f
-XCw_pu2 pu2 vss cparasitic c=1f
-XCw_pd2 pd2 vss cparasitic c=1f
-XCw_nu2 nu2 vss cparasitic c=1f
-XCw_nd2 nd2 vss cparasitic c=1f
-XCw_ta2 ta2 vss cparasitic c=1f
-XCw_ta2c ta2c vss cparasitic c=0.5f
-XCw_tb2 tb2 vss cparasitic c=1f
-XCw_sa2 sa2 vss cparasitic c=0.5f
-XCw_sb2 sb2 vss cparasitic c=0.5f
-XCw_ba2 ba2 vss cparasitic c=1f
-XCw_bb2 bb2 vss cparasitic c=1f
-XCw_bb2c bb2c vss cparasitic c=0.5f
-XCw_z z vss cparasitic c=2f
-XCw_zp zp vss cparasitic c=0.5f
-XCw_zn zn vss cparasitic c=0.5f
-XCw_x x vss cparasitic c=2f
-XCw_xp xp vss cparasitic c=0.5f
-XCw_xn xn vss cparasitic c=0.5f
 .ends vdta_single

@@ -61,7 +61,7 @@ The trim resistor follows R(code) = R4(1 + 0.0825(4 - code)), so codes 0 to 7 gi
 Results
 -------
 
-Every figure comes from the schematic with estimated wire loads, drawable isolation and n-well loads, from the bench of signoff/almgyr.toml named beside it, in a whole ``signoff run signoff/almgyr.toml`` on the cells as committed, after the trim search at the corner shown and without mismatch. No figure is from an extracted layout yet, because the gyrator core is not drawn.
+The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyrator core layout). Every filter figure comes from the extracted netlist of the core, used for all three gyrators, with every other block from its schematic with estimated wire loads, from the bench of signoff/almgyr.toml named beside it, in a whole ``signoff run signoff/almgyr.toml`` on the cells and layout as committed, after the trim search at the corner shown and without mismatch. The core's own row comes from ``signoff run signoff/gyrator.toml``. The note on the schematic against the extracted core gives every figure both ways.
 
 .. list-table::
    :header-rows: 1
@@ -74,21 +74,21 @@ Every figure comes from the schematic with estimated wire loads, drawable isolat
      - Bench
    * - -3 dB frequency after trim (MHz)
      - 9.2 to 10.8
-     - 9.96 (code 4)
-     - 10.35 (code 7)
-     - 10.18 (code 1)
+     - 9.68 (code 3)
+     - 9.67 (code 6)
+     - 10.21 (code 0)
      - ac
    * - deviation to 7 MHz (dB)
      - at most 1
-     - 0.07
-     - 0.22
-     - 0.23
+     - 0.33
+     - 0.27
+     - 0.81
      - ac
    * - attenuation at 20 MHz (dB)
      - at least 30
-     - 35.3
-     - 32.9
-     - 34.7
+     - 32.2
+     - 31.4
+     - 31.1
      - ac
    * - passband gain from the generator at 100 kHz (dB)
      - none
@@ -98,38 +98,38 @@ Every figure comes from the schematic with estimated wire loads, drawable isolat
      - ac
    * - resting offset of n6 from vmid (mV)
      - at most 30, project row
-     - 5.2
-     - 3.4
-     - 6.6
+     - 5.0
+     - 3.2
+     - 6.5
      - ac
    * - two-tone rejection, 20 MHz against 1 MHz (dB)
      - at least 30
-     - 35.4
-     - 32.8
-     - 35.0
+     - 32.5
+     - 31.4
+     - 31.6
      - tran
    * - THD at 1 MHz, 200 mVpp at the pin (dBc)
      - at most -34
-     - -54.8
-     - -51.6
-     - -55.4
+     - -54.9
+     - -51.5
+     - -55.6
      - thd
    * - active power, 1 MHz, 200 mVpp at the pin (mW)
      - at most 7 at tt
-     - 5.70
-     - 5.39
-     - 6.46, not judged
+     - 5.37
+     - 4.96
+     - 6.17, not judged
      - thd
    * - output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms)
      - at most 300 at tt, stretch
-     - 317, unmet
+     - 327.5, unmet
      - not run
      - not run
      - noise
    * - wake-up time (us)
      - at most 1.5
-     - 0.78
-     - 0.76
+     - 0.83
+     - 0.83
      - 0.83
      - wake
    * - power-down current, sequencer cells included (uA)
@@ -158,14 +158,20 @@ Every figure comes from the schematic with estimated wire loads, drawable isolat
      - startup
    * - model against transistors, -3 dB frequency (%)
      - at most 3
-     - 0.59
-     - 1.22
-     - 0.15
+     - 0.70
+     - 0.09
+     - 1.48
      - model
+   * - inductor phase error of the core at 10 MHz (deg)
+     - at most 4, project row
+     - 2.47
+     - 0.26
+     - 5.09, unmet
+     - gyrator of signoff/gyrator.toml
 
-The passband gain from the generator voltage is 0.25 (-12.1 dB at tt), so the full-scale output is 100 mVpp for 200 mVpp at the matched pin. The wake-up time is the later of the hold release and the output's last exit from a band of 1% of that full scale around its final level, with the input at mid-rail. The wake bench derives the band from the gain that the ac run measures at the corner's trimmed code (0.95 to 1.03 mV). A hold that never opens reads as the end of the record.
+The passband gain from the generator voltage is 0.25 (-12.1 dB at tt, extracted core), so the full-scale output is 100 mVpp for 200 mVpp at the matched pin. The wake-up time is the later of the hold release and the output's last exit from a band of 1% of that full scale around its final level, with the input at mid-rail. The wake bench derives the band from the gain that the ac run measures at the corner's trimmed code (0.95 to 1.03 mV). A hold that never opens reads as the end of the record.
 
-Active power rises with the input level, because the termination current flows through refbuf. The power bench (``signoff sim signoff/almgyr.toml power --corner tt``) reads, at 1 MHz and tt:
+Active power rises with the input level, because the termination current flows through refbuf. The power bench (``signoff sim signoff/almgyr.toml power --corner tt``) read, at 1 MHz and tt, on the schematic before the core was drawn (it was not rerun on the extracted core, whose thd bench reads 5.37 mW at 200 mVpp with the trim on code 3):
 
 .. list-table::
    :header-rows: 1
@@ -188,18 +194,18 @@ Active power rises with the input level, because the termination current flows t
 
 These figures, and the thd bench's, leave out the sequencer's clock power on vddd, about 42 uW at the fast corner with the flow's default activity (logic_power_uw of the flow).
 
-Over ten fixed-seed mismatch samples at each corner, in the same run, the trimmed cutoff lies within 9.24 to 10.28 MHz, the deviation stays under 0.84 dB and the attenuation above 32.9 dB. Over eight samples at tt the THD stays under -50.5 dBc.
+Over ten fixed-seed mismatch samples at each corner, in the same run on the extracted core, the trimmed cutoff lies within 9.24 to 10.79 MHz and, over eight samples at tt, the THD stays under -49.9 dBc. The deviation reaches 1.43 dB (ff_hot, sample 9; three of 30 samples over 1 dB) and the attenuation at 20 MHz falls to 27.96 dB (tt, sample 3; eight of 30 samples under 30 dB). These two rows are not met and stand in signoff/pending: the core's inner wiring lags each transconductor by 8 to 9 degrees at 10 MHz, and the zero that cancels it costs stopband (see the note on the lag of the drawn core). On the schematic the same samples kept the deviation under 0.84 dB and the attenuation above 32.9 dB.
 
-Before trim the cutoff at code 4 spreads by 5.03% (sigma over mean, the same ten samples at tt), against the 2% at which three sigma would stay inside the trim range at the end codes of the slow and fast corners. This figure is out of reach after three recorded attempts. The trimmed rows hold over every sample run, but the ends of the trim range leave less than three sigma at ss_cold and ff_hot.
+Before trim the cutoff at code 4 spreads by 6.14% (sigma over mean, the same ten samples at tt, extracted core; 5.03% on the schematic), against the 2% at which three sigma would stay inside the trim range at the end codes of the slow and fast corners. This figure is out of reach after three recorded attempts. The trimmed rows hold over every sample run, but the ends of the trim range leave less than three sigma at ss_cold and ff_hot.
 
-The output noise reads 317 uVrms at tt against the 300 uVrms of the specification's stretch row, which gates nothing. It was 271 uVrms while the passband gain was 0.20. Flicker and thermal noise of the vdta nmos mirrors and the bias make most of it.
+The output noise reads 327.5 uVrms at tt on the extracted core (317 uVrms on the schematic) against the 300 uVrms of the specification's stretch row, which gates nothing. It was 271 uVrms while the passband gain was 0.20. Flicker and thermal noise of the vdta nmos mirrors and the bias make most of it.
 
-At the six crossings of the supply, temperature and process ranges (``make crossings``, see the note on the crossings) the trimmed cutoff lies within 9.59 to 10.13 MHz, the deviation under 0.28 dB and the wake-up time under 0.90 us. At tt, -40 C the resting offset of n6 reads 266.8 mV, which is not mended yet.
+At the six crossings of the supply, temperature and process ranges (``make crossings`` on the schematic, not rerun on the extracted core, see the note on the crossings) the trimmed cutoff lies within 9.59 to 10.13 MHz, the deviation under 0.28 dB and the wake-up time under 0.90 us. At tt, -40 C the resting offset of n6 reads 266.8 mV, which is not mended yet.
 
 Trim table
 ----------
 
-The cutoff in MHz at each code, from ``make sweep`` on the cells as committed (schematic, no mismatch). At tt the trim search settles on code 4 and at ff_hot on code 1. At ss_cold the sweep stopped at code 0, whose operating point did not converge in the ac deck, so that column is not given; the ac bench at ss_cold reads 8.08 MHz at code 4 and 10.35 MHz at code 7, its trimmed code. The failed sweep at ss_cold is not mended yet.
+The cutoff in MHz at each code, from ``make sweep`` on the schematic before the core was drawn (no mismatch; not rerun on the extracted core, where the trim settles on code 3 at tt, 6 at ss_cold and 0 at ff_hot). At tt the trim search settles on code 4 and at ff_hot on code 1. At ss_cold the sweep stopped at code 0, whose operating point did not converge in the ac deck, so that column is not given; the ac bench at ss_cold reads 8.08 MHz at code 4 and 10.35 MHz at code 7, its trimmed code. The failed sweep at ss_cold is not mended yet.
 
 .. list-table::
    :header-rows: 1

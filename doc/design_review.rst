@@ -237,3 +237,66 @@ Review of the clean-up
      - minor
      - More iterations and a 1 Tohm shunt in the bench (see the note on the follower bench when cold).
      - ``make crossings``.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The first drawn core broke pSD.i and pSD.j on 129 gates, M2.d on the gate via pads, M2.b beside joined gate pads and M1.b beside the pin pads (see the note on gate contacts).
+     - minor
+     - Both gate contacts, no via on them, pins landing on the contact's Metal1.
+     - drc of ``signoff/gyrator.toml``.
+   * - F2
+     - Lines drawn as a pin's x plus and minus 0.1 um came out 0.195 um wide (M2.a to M5.a).
+     - minor
+     - Centres snapped to the grid first (see the note on widths off the grid).
+     - drc of ``signoff/gyrator.toml``.
+   * - F3
+     - Wells on different nets 1.2 um apart broke NW.b1 in one run, and later runs of the kit's deck no longer flag it.
+     - minor
+     - 1.9 um between two islands with wells, held by the layout script (see the note on the space between wells).
+     - Read in layout/gyrator.tcl. The planted layout fault is a Metal5 space slip, caught by drc.
+   * - F4
+     - ``extract no all`` gave capacitances 100 to 200 times the geometry (0.2 pF from gate to well of one PMOS).
+     - serious
+     - Magic's default extract options (see the note on the extraction options).
+     - pex of ``signoff/gyrator.toml`` (wiring_fF 2843 fF for the whole core).
+   * - F5
+     - A hierarchical extraction joined every isolated p-well to the substrate, and netgen did not match it.
+     - serious
+     - A flattened copy is extracted (see the note on isolated wells in a hierarchical extraction).
+     - ``make layout-check`` (netgen LVS).
+   * - F6
+     - netgen read the in-line comment "L=1u for ..." of XMdp as a second length.
+     - minor
+     - The own check strips in-line comments from its copy of the schematic.
+     - tests/test_check_core.py.
+   * - F7
+     - signoff's LVS stops on the isolboxes of the schematic, its pex check refuses a bare ddnwpsub, and it refused own n-wells that the schematic carried only as capacitors.
+     - serious
+     - Each own n-well is an isolbox with its p-well tied to its n-well in the schematic and in the extracted netlist. The LVS item stands in signoff/pending with a 'tool:' reason, and the own check stands in (see the note on the isolbox in signoff).
+     - pex of ``signoff/gyrator.toml``; ``make layout-check``.
+   * - F8
+     - The tracks of a, b and c lay side by side: 37.7 fF from c to b.
+     - serious
+     - A quiet net on each side of a, b and c (see the note on coupling between the core's ports).
+     - Extraction of ``make layout``: 8.8 fF from b to c.
+   * - F9
+     - The core's inner wiring (35 to 45 fF a node) raised the lag of each transconductor to 8 to 9 degrees at 10 MHz: 2.9 dB of deviation at tt with the zero of the schematic.
+     - serious
+     - Zero devices at 3.0 ns, their widths in proportion to the drawn capacitors; ladder capacitors less the core's port wiring; sensitive tracks nearest the islands (see the note on the lag of the drawn core). The inductor phase at ff_hot and some mismatch samples stay open in signoff/pending.
+     - gyrator bench of ``signoff/gyrator.toml``; ac and tran at every corner and mismatch sample.
+   * - F10
+     - With the core drawn, the model's block runs took the lag of a schematic vdta, and the model read the cutoff 12 to 16% off the transistors.
+     - serious
+     - The block runs take the lags of the two transconductors and the port wiring from the extracted core.
+     - model at every corner (model_agreement); tests/test_model.py.

@@ -225,8 +225,11 @@ BLOCKS = {
 }
 
 
-def block_responses(values):
-    """The vectors of the block runs for blocks with exactly the given parameters."""
+def block_responses(values, schematic_tau=0.3e-9):
+    """The vectors of the block runs for blocks with exactly the given parameters.
+
+    The lags TAU1 and TAU2 are the drawn core's; the schematic vdta runs carry schematic_tau.
+    """
     freq = np.array([1e5, 1e6, 1e7])
     s = 2j * math.pi * freq
 
@@ -235,11 +238,12 @@ def block_responses(values):
 
     zero = np.zeros_like(s)
     vectors = {
-        "i(Vp_gp)": -s * values["C_P"], "i(Vz_gp)": values["GM1"] * pole(values["TAU1"]), "i(Vxp_gp)": zero,
-        "i(Vn_gn)": -s * values["C_P"], "i(Vz_gn)": -values["GM1"] * pole(values["TAU1"]), "i(Vxp_gn)": zero,
-        "i(Vz_gz)": -(values["GO_Z"] + s * values["C_Z"]), "i(Vxp_gz)": values["GM2"] * pole(values["TAU2"]),
+        "i(Vp_gp)": -s * values["C_P"], "i(Vz_gp)": values["GM1"] * pole(schematic_tau), "i(Vxp_gp)": zero,
+        "i(Vn_gn)": -s * values["C_P"], "i(Vz_gn)": -values["GM1"] * pole(schematic_tau), "i(Vxp_gn)": zero,
+        "i(Vz_gz)": -(values["GO_Z"] + s * values["C_Z"]), "i(Vxp_gz)": values["GM2"] * pole(schematic_tau),
         "i(Vxp_gx)": -(values["GO_X"] + s * values["C_X"]), "i(Vz_gx)": zero,
-        "i(Vsn_gs)": -s * values["C_P"], "i(Vz_gs)": zero, "i(Vxp_gs)": -values["GM2"] * pole(values["TAU2"]),
+        "i(Vsn_gs)": -s * values["C_P"], "i(Vz_gs)": zero, "i(Vxp_gs)": -values["GM2"] * pole(schematic_tau),
+        "i(Va_gc)": -values["GM1"] * pole(values["TAU1"]), "i(Vc_ga)": values["GM2"] * pole(values["TAU2"]),
         "i(Vp_tp)": -s * 1e-15, "i(Vz_tp)": values["GM_T"] * pole(values["TAU_T"]), "i(Vxp_tp)": zero,
         "i(Vn_tn)": -s * values["C_NT"], "i(Vz_tn)": -values["GM_T"] * pole(values["TAU_T"]), "i(Vxp_tn)": zero,
         "i(Vz_tz)": -(values["GO_T"] + s * values["C_ZT"]), "i(Vxp_tz)": zero,
@@ -257,7 +261,8 @@ def test_block_parameters_of_known_blocks():
     freq, values = block_responses(BLOCKS)
     parameters, notes = model.block_parameters(freq, values)
     assert parameters == pytest.approx(BLOCKS, rel=2e-3)
-    assert notes["gm1_p_phase_deg"] == pytest.approx(math.degrees(math.atan(2 * math.pi * 1e7 * 0.6e-9)), rel=2e-3)
+    assert notes["core_gm1_phase_deg"] == pytest.approx(math.degrees(math.atan(2 * math.pi * 1e7 * 0.6e-9)), rel=2e-3)
+    assert notes["gm1_p_phase_deg"] == pytest.approx(math.degrees(math.atan(2 * math.pi * 1e7 * 0.3e-9)), rel=2e-3)
 
 
 def test_block_parameters_see_a_doubled_pole():
@@ -266,15 +271,23 @@ def test_block_parameters_see_a_doubled_pole():
     assert parameters["TAU1"] == pytest.approx(1.2e-9, rel=2e-3)
 
 
-def test_block_lags_take_the_mean_of_both_inputs():
-    freq, values = block_responses(BLOCKS)
-    vectors = dict(zip(model.block_traces(), values))
-    s = 2j * math.pi * freq
-    vectors["i(Vz_gn)"] = -BLOCKS["GM1"] / (1 + s * 1.0e-9)
-    vectors["i(Vxp_gs)"] = -BLOCKS["GM2"] / (1 + s * 0.1e-9)
-    parameters, _ = model.block_parameters(freq, [vectors[name] for name in model.block_traces()])
-    assert parameters["TAU1"] == pytest.approx((0.6e-9 + 1.0e-9) / 2, rel=2e-3)
-    assert parameters["TAU2"] == pytest.approx((0.5e-9 + 0.1e-9) / 2, rel=2e-3)
+def test_block_lags_come_from_the_core():
+    freq, values = block_responses(BLOCKS, schematic_tau=1.0e-9)
+    parameters, _ = model.block_parameters(freq, values)
+    assert parameters["TAU1"] == pytest.approx(0.6e-9, rel=2e-3)
+    assert parameters["TAU2"] == pytest.approx(0.5e-9, rel=2e-3)
+    freq, values = block_responses(dict(BLOCKS, TAU2=1.0e-9))
+    parameters, _ = model.block_parameters(freq, values)
+    assert parameters["TAU2"] == pytest.approx(1.0e-9, rel=2e-3)
+    assert parameters["TAU1"] == pytest.approx(0.6e-9, rel=2e-3)
+
+
+def test_port_capacitance_of_a_core():
+    lines = [".subckt gyrator vdd vss a b c vr ib", "C0 a vss 10f", "C1 b c 2.5f", "C2 c x 0.5p",
+             "C3 x vss 3f", "XM0 a g vss vss sg13_hv_nmos w=1u l=1u"]
+    assert model.port_capacitance(lines) == pytest.approx({"a": 10.0, "b": 2.5, "c": 502.5})
+    with pytest.raises(model.ModelError):
+        model.port_capacitance(lines + ["C4 a vss 2q"])
 
 
 def test_block_parameters_catch_a_sign():

@@ -17,36 +17,40 @@ almgyr is a 10 MHz sixth-order Butterworth receive filter for a single-pair Ethe
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, drawable isolation and n-well loads (configuration kind models, no extracted layout yet), from the named bench of `signoff/almgyr.toml` in a whole `signoff run signoff/almgyr.toml` on the cells as committed, after the trim search at each corner. The power against input level comes from the power bench (`signoff sim signoff/almgyr.toml power --corner tt`): 3.84 mW with no signal, 4.66, 5.70 and 7.81 mW at 100, 200 and 400 mVpp at the pin, 1 MHz. The thd and power benches leave out the sequencer's clock power, about 42 uW at the fast corner with default activity (flow, logic_power_uw). The limits are the specification's, except the project rows. Every binding row of the specification is met on the schematic; the stretch row on output noise is not. The gyrator core is not drawn yet, so no row is judged on an extracted layout, and that item stands in `signoff/pending`.
+The gyrator core is drawn (layout/gyrator.tcl, 190.1 x 128.3 um, 24376 um2). Every filter figure below comes from the extracted netlist of the core, three times, with every other block from its schematic with estimated wire loads, from the named bench of `signoff/almgyr.toml` in a whole `signoff run signoff/almgyr.toml` on the cells and layout as committed, after the trim search at each corner. The core's own figures come from `signoff run signoff/gyrator.toml`: zero DRC errors, the extracted netlist accepted by its pex check (2843 fF of wiring), and the core's row. signoff's LVS cannot read the isolboxes of the schematic, so that item stands in `signoff/pending` with a 'tool:' reason, and `make layout-check` runs the own check in its place: netgen LVS matches uniquely (113 devices), every drawn well equals its isolbox, and scripts/kit_rules.py finds no LU.b or wide-metal spacing violation. The limits are the specification's, except the project rows. The thd bench leaves out the sequencer's clock power, about 42 uW at the fast corner with default activity (flow, logic_power_uw).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| -3 dB frequency after trim (MHz) | 9.2 to 10.8 | 9.96 (code 4) | 10.35 (code 7) | 10.18 (code 1) | ac |
-| deviation to 7 MHz (dB) | at most 1 | 0.07 | 0.22 | 0.23 | ac |
-| attenuation at 20 MHz (dB) | at least 30 | 35.3 | 32.9 | 34.7 | ac |
+| -3 dB frequency after trim (MHz) | 9.2 to 10.8 | 9.68 (code 3) | 9.67 (code 6) | 10.21 (code 0) | ac |
+| deviation to 7 MHz (dB) | at most 1 | 0.33 | 0.27 | 0.81 | ac |
+| attenuation at 20 MHz (dB) | at least 30 | 32.2 | 31.4 | 31.1 | ac |
 | passband gain from the generator at 100 kHz (dB) | none | -12.14 | -11.80 | -12.51 | ac |
-| resting offset of n6 from vmid (mV) | at most 30, project row | 5.2 | 3.4 | 6.6 | ac |
-| two-tone rejection, 20 MHz against 1 MHz (dB) | at least 30 | 35.4 | 32.8 | 35.0 | tran |
-| THD, 1 MHz, 200 mVpp at the pin (dBc) | at most -34 | -54.8 | -51.6 | -55.4 | thd |
-| active power, 1 MHz, 200 mVpp at the pin (mW) | at most 7 at tt | 5.70 | 5.39 | 6.46, not judged | thd |
-| output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms) | at most 300 at tt, stretch | 317, unmet | not run | not run | noise |
-| wake-up time (us) | at most 1.5 | 0.78 | 0.76 | 0.83 | wake |
+| resting offset of n6 from vmid (mV) | at most 30, project row | 5.0 | 3.2 | 6.5 | ac |
+| two-tone rejection, 20 MHz against 1 MHz (dB) | at least 30 | 32.5 | 31.4 | 31.6 | tran |
+| THD, 1 MHz, 200 mVpp at the pin (dBc) | at most -34 | -54.9 | -51.5 | -55.6 | thd |
+| active power, 1 MHz, 200 mVpp at the pin (mW) | at most 7 at tt | 5.37 | 4.96 | 6.17, not judged | thd |
+| output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms) | at most 300 at tt, stretch | 327.5, unmet | not run | not run | noise |
+| wake-up time (us) | at most 1.5 | 0.83 | 0.83 | 0.83 | wake |
 | power-down current, sequencer cells included (uA) | at most 1 | 0.018 | 0.009 | 0.866 | pd |
 | reference buffer phase margin (deg) | at least 60 | 86.2 | 90.3 | 79.6 | stab |
 | bias replica servo phase margin, worst trim code (deg) | at least 60 | 68.1 | 70.0 | 66.9 | stab |
 | bias start-up to 5% (us) | at most 1 | 0.54 | 0.48 | 0.37 | startup |
-| model against transistors, -3 dB frequency (%) | at most 3 | 0.59 | 1.22 | 0.15 | model |
+| model against transistors, -3 dB frequency (%) | at most 3 | 0.70 | 0.09 | 1.48 | model |
+| inductor phase error of the core at 10 MHz (deg) | at most 4, project row | 2.47 | 0.26 | 5.09, unmet | gyrator (signoff/gyrator.toml) |
 
-Over ten fixed-seed mismatch samples at each corner the trimmed cutoff stays within 9.24 to 10.28 MHz, the deviation under 0.84 dB and the attenuation above 32.9 dB, and over eight samples at tt the THD stays under -50.5 dBc. The untrimmed cutoff (code 4) spreads by 5.03% (sigma over mean, the ten samples at tt) against the project's 2%; this row is out of reach after three recorded attempts and stands in `signoff/pending`. The output noise, a stretch row of the specification that gates nothing, reads 317 uVrms against 300 since the passband gain rose from 0.20 to 0.25 (see doc/notes/mirror_length_noise.rst). At the crossing tt, -40 C the resting offset of n6 reads 266.8 mV (`make crossings`), against 4 to 7 mV at the three corners and the other five crossings; it stands in `signoff/pending`. The sequencer's testbench counts no failure, and its routed layout has 30.3 ns of setup slack, 0.14 ns of hold slack and no violation at the slow and fast corners with a 5% derate. The cutoff over mismatch at ss_cold (9.24 MHz against 9.2) has the least margin.
+Every binding row holds at the three nominal corners on the extracted core. Over ten fixed-seed mismatch samples at each corner the trimmed cutoff stays within 9.24 to 10.79 MHz and the THD (eight samples at tt) under -49.9 dBc, but the deviation reaches 1.43 dB (ff_hot, sample 9, three of 30 samples over 1 dB) and the attenuation at 20 MHz falls to 27.96 dB (tt, sample 3, eight of 30 samples under 30 dB). Both rows, and the core's inductor phase at ff_hot, stand in `signoff/pending` with their figures: the inner wiring of the drawn core lags each transconductor by 8 to 9 degrees at 10 MHz, and the zero that cancels it costs stopband (see doc/notes/drawn_core_lag.rst). doc/notes/schematic_vs_extracted.rst sets every figure on the schematic beside the extracted core. The untrimmed cutoff (code 4) spreads by 6.14% (sigma over mean, the ten samples at tt) against the project's 2%; this row is out of reach after three recorded attempts. The output noise, a stretch row that gates nothing, reads 327.5 uVrms against 300. At the crossing tt, -40 C the resting offset of n6 read 266.8 mV on the schematic (`make crossings`, not rerun on the extracted core); it stands in `signoff/pending`. The model's block runs take the lags and port wiring of the extracted core, and each vdta's other parameters from its schematic; that item stands in `signoff/pending`. The sequencer's testbench counts no failure, and its routed layout has 30.3 ns of setup slack, 0.14 ns of hold slack and no violation at the slow and fast corners with a 5% derate. No release is cut: `signoff run signoff/gyrator.toml --release` ends SIGNOFF FAIL on the 'tool:' LVS row and the core's inductor phase.
 
 ## Using the project
 
-The project needs the tools of the chip machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the tools of the chip machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys, Magic and netgen with the kit's setup, KLayout's Python module (`$PYTHON_EXE`), OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the main benches at the typical corner and prints the results table |
-| `make test` | builds the sequencer's simulation and flow from source, runs the measurement tests and the logic testbench, then `signoff run` whole on every configuration in signoff/ (almgyr.toml and crossings.toml) |
+| `make test` | builds the sequencer's simulation and flow from source, runs the measurement tests and the logic testbench, draws and checks the gyrator core, then `signoff run` whole on every configuration in signoff/ (almgyr.toml, gyrator.toml and crossings.toml) |
+| `make layout` | draws the gyrator core in Magic (build/gds/gyrator.gds, build/mag) and writes its extracted netlist, build/layout/gyrator.spice, which every filter bench simulates |
+| `make layout-check` | the project's own checks of the core: netgen LVS against the schematic without its isolboxes, each drawn well against its isolbox, and the LU.b and wide-metal spacing rules (scripts/kit_rules.py) |
+| `make layout-png` | redraws doc/gyrator_layout.png from the GDS |
 | `make vdta-bench` | the vdta block bench at tt, ss_cold and ff_hot |
 | `make sweep` | the cutoff at all eight trim codes at every corner |
 | `make crossings` | each block's shortest bench and the filter's ac and wake at the six crossings of the supply, temperature and process ranges, kept in build/crossings, too long for CI |
@@ -65,5 +69,6 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | rtl/, tb/ | the wake-up sequencer and its self-checking testbench |
 | model/ | the real-number SystemVerilog model of the filter |
 | flow/ | the OpenROAD flow script of the sequencer |
-| signoff/ | the configurations (the filter at the three corners, and the crossings), the copied locked limits and the pending list |
+| layout/ | the Magic Tcl script that draws the gyrator core from the kit's device generators |
+| signoff/ | the configurations (the filter at the three corners, the drawn gyrator core, and the crossings), the copied locked limits and the pending list |
 | doc/ | the datasheet, the design review table, the design notes and, in doc/attempts, the records of attempts at a row out of reach |
