@@ -7,7 +7,6 @@ import subprocess
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 SCRIPT = os.path.join(ROOT, "scripts", "kit_rules.py")
 GENERATOR = os.path.join(os.path.dirname(__file__), "kit_rules_layouts.py")
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
@@ -130,7 +129,10 @@ def test_missing_file_fails(tmp_path):
     assert counts == {}
 
 
-def test_garbled_file_fails():
-    code, _, counts = check(os.path.join(CASES, "kit_rules_garbled.gds"))
+def test_garbled_file_fails(tmp_path):
+    # write a GDS header followed by records with broken lengths
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(bytes.fromhex("000600020258") + bytes(range(7, 250)) * 2)
+    code, _, counts = check(garbled)
     assert code == 2
     assert counts == {}
