@@ -9,9 +9,11 @@ Ainputs [%vd(clk vss) %vd(en vss) %vd(tr0 vss) %vd(tr1 vss) %vd(tr2 vss)]
 .model ctrl_threshold adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * sequencer
+* ngspice lowercases sim_args, so the file is named relative to the run folder, and the bench
+* copies it there. An absolute path would fail in any folder whose name has capitals.
 Actrl [dclk den dtr0 dtr1 dtr2]
 + [dbias_en dbias_en_n dhold dhold_n dt0 dt1 dt2 dt0n dt1n dt2n dready] ctrl_logic
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ctrl_cosim.vvp"]
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"]
 
 * outputs at vddd through a driver resistance
 Aoutputs [dbias_en dbias_en_n dhold dhold_n dt0 dt1 dt2 dt0n dt1n dt2n dready]

@@ -2,7 +2,9 @@
 """Whole-filter benches with trim search"""
 
 import argparse
+import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -13,20 +15,36 @@ import measure  # noqa: E402
 SPICE_OPTIONS = ""
 CODES = range(8)
 START_CODE = 4
+# mean step of the cutoff from one trim code to the next, in ln (the trim law of cells/bias.spice)
+TRIM_STEP_LN = 0.082
 RAMP_S = 100e-9
 POWER_UP_S = 1.5e-6
 PASSBAND_RUNNING_DB = -30.0
-NGSPICE_TIMEOUT_S = {"search": 600, "tran": 1800, "thd": 1800, "noise": 600, "wake": 1800}
+NGSPICE_TIMEOUT_S = {"search": 600, "kick": 900, "tran": 1800, "thd": 1800, "noise": 600, "wake": 1800}
 WAKE_DECK = os.path.join(ROOT, "benches", "wake.sp")
 COSIM_FILE = os.path.join(ROOT, "build", "logic", "ctrl_cosim.vvp")
+COSIM_NAME = "ctrl_cosim.vvp"
 POWER_LEVELS_MVPP = (0, 100, 200, 400)
 # The wake band is 1% of the full-scale output either side of the final level. Full scale is the
 # 200 mVpp of the THD row at the matched pin, 400 mVpp at the generator, times the passband gain.
 FULL_SCALE_GENERATOR_VPP = 0.4
 WAKE_BAND_FRACTION = 0.01
 WAKE_FINAL_FROM_S = 2.8e-6
-# resting node voltages of each code's power-up, by node name
+# resting offset of n6 from vmid after each code's power-up
 RESTING = {}
+# The ladder nodes must move less than SETTLE_SWING_V over the last SETTLE_WINDOW_S of the power-up.
+LADDER_NODES = ("x1.n1", "x1.n3", "x1.n5", "x1.n6", "x1.c1", "x1.c2", "x1.c3", "x1.vc", "x1.vret", "x1.vmid")
+SETTLE_WINDOW_S = 200e-9
+SETTLE_SWING_V = 2e-3
+# Each kick puts KICK_CHARGE_C into one node, and the ladder must return within KICK_BAND_V of its
+# resting point. The record after each kick is a little longer than the 1 us allowed, so a filter
+# that does not recover reads longer than that.
+KICK_NODES = ("x1.c3", "x1.n6")
+KICK_CHARGE_C = 1e-12
+KICK_WIDTH_S = 1e-9
+KICK_FIRST_S = 200e-9
+KICK_SPAN_S = 1.2e-6
+KICK_BAND_V = 2e-3
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -94,16 +112,24 @@ def idle_source(vdd):
     return [f"Vg g 0 {level(vdd / 2, True)}"]
 
 
+def idle_source_running(vdd):
+    return [f"Vg g 0 {vdd / 2}"]
+
+
 def power_up(env, options, code):
     """Ramp the supplies from zero at a trim code and keep the running state as the nodeset of its analyses.
 
     The operating point alone can land in the off state of the bias loop or fail to converge, and a
     nodeset from another code is not always close enough, so each code starts from its own power-up.
-    Returns the resting node voltages by name.
+    The ladder nodes must have stopped swinging over the end of the power-up, because one instant
+    of an oscillation looks like a resting state. Returns n6's resting offset from vmid, the mean
+    over that window.
     """
     directory = env["SIGNOFF_DIR"]
     lines = circuit(env, code, idle_source, options, ramp=True)
-    lines += [".control", f"tran 5n {POWER_UP_S} 0 5n uic", f"wrnodev powerup_code{code}.ic", ".endc"]
+    traces = " ".join(f"v({node})" for node in LADDER_NODES)
+    lines += [".control", f"tran 5n {POWER_UP_S} 0 5n uic", f"wrnodev powerup_code{code}.ic",
+              f"wrdata powerup_code{code}.txt {traces}", ".endc"]
     run_ngspice(lines, f"powerup_code{code}", NGSPICE_TIMEOUT_S["search"])
     try:
         with open(os.path.join(directory, f"powerup_code{code}.ic")) as handle:
@@ -112,11 +138,25 @@ def power_up(env, options, code):
         raise SystemExit(f"ladder: power-up left no node voltages ({error})")
     if len(states) < 50:
         raise SystemExit("ladder: power-up wrote too few node voltages")
+    try:
+        measure.read_node_voltages(states)
+        time, values = measure.read_wrdata(os.path.join(directory, f"powerup_code{code}.txt"),
+                                           len(LADDER_NODES))
+        worst, swing = measure.end_swing(time, values, SETTLE_WINDOW_S)
+    except measure.MeasureError as error:
+        raise SystemExit(f"ladder: power-up {error}")
+    print(f"ladder: code {code} power-up ends with {swing * 1e3:.3f} mV of swing on {LADDER_NODES[worst]}",
+          flush=True)
+    if swing > SETTLE_SWING_V:
+        raise SystemExit(f"ladder: code {code} still swings at the end of the power-up: {LADDER_NODES[worst]} "
+                         f"moves {swing * 1e3:.1f} mV over the last {SETTLE_WINDOW_S * 1e9:.0f} ns "
+                         f"(at most {SETTLE_SWING_V * 1e3:.0f} mV), so the filter has no resting state")
     with open(nodeset_file(env, code), "w") as handle:
         handle.write("* running state after power-up\n")
         handle.writelines(".nodeset " + line[4:] for line in states)
+    n6, vmid = values[LADDER_NODES.index("x1.n6")], values[LADDER_NODES.index("x1.vmid")]
     try:
-        return measure.read_node_voltages(states)
+        return measure.end_offset(time, n6, vmid, SETTLE_WINDOW_S)
     except measure.MeasureError as error:
         raise SystemExit(f"ladder: power-up {error}")
 
@@ -174,11 +214,18 @@ def measure_code(env, options, code):
     return cutoff, (freq, gain)
 
 
-def search(env, options):
-    """Walk the trim codes from code 4 toward the target cutoff and return the closest one.
+def predicted_code(cutoff):
+    """Trim code that the trim law puts nearest the target, from the cutoff at the start code."""
+    steps = round(math.log(measure.TARGET_FC_HZ / cutoff) / TRIM_STEP_LN)
+    return min(max(START_CODE + steps, min(CODES)), max(CODES))
 
-    The cutoff rises with the code, so the walk stops at the first code past the target.
-    A code without a cutoff, or a cutoff that does not rise, makes the search measure every code.
+
+def search(env, options):
+    """Measure code 4, jump to the code that the trim law predicts, and walk on to the target.
+
+    The cutoff rises with the code, so the walk stops at the first code past the target, and the
+    closest of the visited codes is taken. A code without a cutoff, or a cutoff that does not rise,
+    makes the search measure every code.
     """
     cutoffs, responses = {}, {}
 
@@ -187,19 +234,20 @@ def search(env, options):
             cutoffs[code], responses[code] = measure_code(env, options, code)
         return cutoffs[code]
 
-    code = START_CODE
-    first = visit(code)
+    first = visit(START_CODE)
     if first is not None:
-        step = 1 if first < measure.TARGET_FC_HZ else -1
-        previous = first
-        while 0 <= code + step <= max(CODES):
-            now = visit(code + step)
-            if now is None or (now - previous) * step <= 0:
-                break
-            code += step
-            previous = now
-            if (now - measure.TARGET_FC_HZ) * step >= 0:
-                break
+        code = predicted_code(first)
+        previous = visit(code)
+        if previous is not None:
+            step = 1 if previous < measure.TARGET_FC_HZ else -1
+            while 0 <= code + step <= max(CODES):
+                now = visit(code + step)
+                if now is None or (now - previous) * step <= 0:
+                    break
+                code += step
+                previous = now
+                if (now - measure.TARGET_FC_HZ) * step >= 0:
+                    break
     ordered = [cutoffs[c] for c in sorted(cutoffs)]
     monotonic = all(a is not None and b is not None and b > a for a, b in zip(ordered, ordered[1:]))
     if first is None or not monotonic:
@@ -222,15 +270,39 @@ def bench_ac(env, options):
     report("dev_db", measure.deviation_db(freq, gain, fc))
     report("atten20_db", measure.attenuation_db(freq, gain))
     report("gain_db", float(gain[0]))  # passband gain at 100 kHz, the sweep's first point
-    try:
-        report("n6_offset_mv", 1e3 * measure.resting_offset(RESTING[code], "x1.n6", "x1.vmid"))
-    except measure.MeasureError as error:
-        raise SystemExit(f"ladder: {error}")
+    report("n6_offset_mv", 1e3 * RESTING[code])
+    report("recovery_us", kick(env, options, code) * 1e6)
     print(f"code = {code}")
 
     # report the untrimmed cutoff for the mismatch record
     if cutoffs.get(START_CODE) is not None:
         report(f"f3db_code{START_CODE}_mhz", cutoffs[START_CODE] / 1e6, 5)
+
+
+def kick(env, options, code):
+    """Kick c3 and then n6 with a charge each from the resting state and return the slower recovery.
+
+    The kicks run in a transient of their own from the operating point, one after the other, and
+    each must leave every ladder node back within its band of where it rested before that kick.
+    """
+    directory = env["SIGNOFF_DIR"]
+    current = KICK_CHARGE_C / KICK_WIDTH_S
+    times = [KICK_FIRST_S + k * (KICK_SPAN_S + KICK_FIRST_S) for k in range(len(KICK_NODES))]
+    stop = times[-1] + KICK_SPAN_S
+    lines = circuit(env, code, idle_source_running, options)
+    lines.append("* charge kicks into the ladder")
+    for number, (node, start) in enumerate(zip(KICK_NODES, times)):
+        lines.append(f"Ikick{number} 0 {node} pulse(0 {current:g} {start:g} 0.1n 0.1n {KICK_WIDTH_S:g} 1)")
+    traces = " ".join(f"v({node})" for node in LADDER_NODES)
+    lines += [f".save {traces}", ".control", f"tran 1n {stop:g} 0 1n", f"wrdata kick.txt {traces}", ".endc"]
+    run_ngspice(lines, "kick", NGSPICE_TIMEOUT_S["kick"])
+    time, values = measure.read_wrdata(os.path.join(directory, "kick.txt"), len(LADDER_NODES))
+    recoveries = []
+    for node, start in zip(KICK_NODES, times):
+        recovery = measure.kick_recovery(time, values, start, start + KICK_SPAN_S, KICK_BAND_V)
+        print(f"ladder: {KICK_CHARGE_C * 1e12:g} pC into {node} recovers in {recovery * 1e6:.3f} us", flush=True)
+        recoveries.append(recovery)
+    return max(recoveries)
 
 
 def bench_sweep(env, options):
@@ -322,8 +394,12 @@ def bench_noise(env, options):
 
 def expand(path):
     """A deck's lines with $ROOT set and the project's own includes written inline."""
+    return expand_lines(open(path).read().replace("$ROOT", ROOT).splitlines())
+
+
+def expand_lines(body):
     lines = []
-    for line in open(path).read().replace("$ROOT", ROOT).splitlines():
+    for line in body:
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(ROOT):
             lines += expand(fields[1])
@@ -332,11 +408,21 @@ def expand(path):
     return lines
 
 
-def bench_wake(env, options):
-    """Wake-up from power-down through the sequencer, at the corner's trimmed code."""
+def place_cosim(directory):
+    """Copy the sequencer's Icarus file into a run folder, where the d_cosim deck names it.
+
+    ngspice lowercases d_cosim's sim_args, so the deck gives the file's name alone, which the
+    run folder resolves whatever the case of the project's path.
+    """
     # d_cosim only warns on a missing file and runs with the sequencer's outputs undriven
     if not os.path.isfile(COSIM_FILE):
         raise SystemExit(f"ladder: {COSIM_FILE} is missing, run make cosim first")
+    shutil.copyfile(COSIM_FILE, os.path.join(directory, COSIM_NAME))
+
+
+def bench_wake(env, options):
+    """Wake-up from power-down through the sequencer, at the corner's trimmed code."""
+    place_cosim(env["SIGNOFF_DIR"])
     code, _, responses = search(env, options)
     _, gain = responses[code]
     band = WAKE_BAND_FRACTION * FULL_SCALE_GENERATOR_VPP * 10 ** (float(gain[0]) / 20)

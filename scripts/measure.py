@@ -65,14 +65,6 @@ def read_node_voltages(lines):
     return voltages
 
 
-def resting_offset(voltages, node, reference):
-    """Magnitude of a node's resting voltage from its reference, in volts."""
-    missing = [name for name in (node, reference) if name not in voltages]
-    if missing:
-        raise MeasureError(f"no resting voltage of {' '.join(missing)}")
-    return abs(voltages[node] - voltages[reference])
-
-
 def _check_response(freq, gain_db):
     freq = np.asarray(freq, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
@@ -286,3 +278,79 @@ def wake_times(time, enable, hold, ready, output, threshold, band, final_from):
         "t_ready_us": (ready_at - start) * 1e6,
         "t_wake_us": (max(release, settled) - start) * 1e6,
     }
+
+
+def _traces(time, traces):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 4:
+        raise MeasureError("waveform needs a time vector")
+    if not traces:
+        raise MeasureError("no traces")
+    arrays = [np.asarray(trace, dtype=float) for trace in traces]
+    if any(array.shape != time.shape for array in arrays):
+        raise MeasureError("waveform needs matching time and value vectors")
+    if not (np.all(np.isfinite(time)) and all(np.all(np.isfinite(array)) for array in arrays)):
+        raise MeasureError("waveform holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    return time, arrays
+
+
+def end_swing(time, traces, window, points=20):
+    """Largest peak-to-peak of the traces over the last `window` seconds, less each one's straight drift.
+
+    Returns the index of the trace that swings most and its swing. A settling drift is taken off, so
+    only what still oscillates counts.
+    """
+    time, arrays = _traces(time, traces)
+    if not window > 0:
+        raise MeasureError("window must be positive")
+    tail = time >= time[-1] - window
+    if tail.sum() < points or time[-1] - window < time[0]:
+        raise MeasureError("too few samples in the end window")
+    swings = []
+    for array in arrays:
+        slope, offset = np.polyfit(time[tail] - time[-1], array[tail], 1)
+        residue = array[tail] - (offset + slope * (time[tail] - time[-1]))
+        swings.append(float(residue.max() - residue.min()))
+    worst = int(np.argmax(swings))
+    return worst, swings[worst]
+
+
+def kick_recovery(time, traces, kick, stop, band, rest_window=100e-9):
+    """Time from a kick until every trace stays within band of its resting value before the kick.
+
+    The resting value is each trace's mean over rest_window before the kick. A trace still outside
+    its band at `stop` gives stop - kick, which a limit below that span fails. A kick that moves no
+    trace out of its band cannot be told from a kick that missed its node, so it is an error.
+    """
+    time, arrays = _traces(time, traces)
+    if not band > 0:
+        raise MeasureError("band must be positive")
+    if not time[0] <= kick - rest_window or not kick < stop <= time[-1]:
+        raise MeasureError("kick window lies outside the waveform")
+    before = (time >= kick - rest_window) & (time < kick)
+    after = (time > kick) & (time <= stop)
+    if before.sum() < 2 or after.sum() < 2:
+        raise MeasureError("too few samples around the kick")
+    last = kick
+    moved = False
+    for array in arrays:
+        rest = float(array[before].mean())
+        outside = after & (np.abs(array - rest) > band)
+        if outside.any():
+            moved = True
+            index = int(np.nonzero(outside)[0][-1])
+            last = max(last, float(time[index + 1]) if time[index] < stop else stop)
+    if not moved:
+        raise MeasureError("the kick moved no trace out of its band")
+    return min(last, stop) - kick
+
+
+def end_offset(time, trace, reference, window):
+    """Magnitude of a trace's mean distance from a reference over the last `window` seconds."""
+    time, (trace, reference) = _traces(time, [trace, reference])
+    tail = time >= time[-1] - window
+    if not window > 0 or tail.sum() < 2 or time[-1] - window < time[0]:
+        raise MeasureError("too few samples in the end window")
+    return abs(float(np.mean(trace[tail] - reference[tail])))

@@ -230,27 +230,15 @@ def test_read_wrdata_empty_fails():
         measure.read_wrdata(os.path.join(CASES, "wrdata_empty.txt"), 1)
 
 
-# resting offsets
+# node voltages of the power-up
 def read_ic(name):
     with open(os.path.join(CASES, name)) as handle:
         return [line for line in handle if line.startswith(".ic ")]
 
 
-def test_resting_offset_of_known_state():
+def test_node_voltages_of_known_state():
     voltages = measure.read_node_voltages(read_ic("resting_known.ic"))
-    assert measure.resting_offset(voltages, "x1.n6", "x1.vmid") == pytest.approx(0.0062, abs=1e-9)
-
-
-def test_resting_offset_is_a_magnitude_both_ways():
-    voltages = {"a": 1.70, "b": 1.65}
-    assert measure.resting_offset(voltages, "a", "b") == pytest.approx(0.05)
-    assert measure.resting_offset(voltages, "b", "a") == pytest.approx(0.05)
-
-
-def test_resting_offset_missing_node_fails():
-    voltages = measure.read_node_voltages(read_ic("resting_known.ic"))
-    with pytest.raises(measure.MeasureError):
-        measure.resting_offset(voltages, "x1.n5", "x1.vmid")
+    assert voltages["x1.n6"] - voltages["x1.vmid"] == pytest.approx(0.0062, abs=1e-9)
 
 
 def test_node_voltages_garbled_fails():
@@ -261,3 +249,120 @@ def test_node_voltages_garbled_fails():
 def test_node_voltages_empty_fails():
     with pytest.raises(measure.MeasureError):
         measure.read_node_voltages([])
+
+
+# end of the power-up
+def settling(points=4000, stop=1.5e-6, swing=0.0, drift=0.0):
+    time = np.linspace(0, stop, points)
+    ring = 0.5 * swing * np.sin(2 * math.pi * 47e6 * time)
+    return time, 1.65 + drift * time / stop + ring
+
+
+def test_end_swing_of_an_oscillation():
+    time, trace = settling(swing=4e-3)
+    worst, swing = measure.end_swing(time, [trace], 200e-9)
+    assert worst == 0
+    assert swing == pytest.approx(4e-3, rel=0.05)
+
+
+def test_end_swing_leaves_out_a_drift():
+    time, trace = settling(drift=20e-3)
+    _, swing = measure.end_swing(time, [trace], 200e-9)
+    assert swing < 1e-4
+
+
+def test_end_swing_picks_the_larger_either_order():
+    time, small = settling(swing=1e-3)
+    _, large = settling(swing=5e-3)
+    assert measure.end_swing(time, [small, large], 200e-9) == (1, pytest.approx(5e-3, rel=0.05))
+    assert measure.end_swing(time, [large, small], 200e-9) == (0, pytest.approx(5e-3, rel=0.05))
+
+
+def test_end_swing_fails_on_a_short_record():
+    time, trace = settling(points=10)
+    with pytest.raises(measure.MeasureError):
+        measure.end_swing(time, [trace], 200e-9)
+
+
+def test_end_swing_fails_on_nan():
+    time, trace = settling()
+    trace[-5] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.end_swing(time, [trace], 200e-9)
+
+
+# kick and recovery
+KICK_S = 200e-9
+TAU_S = 50e-9
+
+
+def kicked(amplitude=1.0, tau=TAU_S, kick=KICK_S, stop=1.4e-6, points=14001, offset=0.0):
+    time = np.linspace(0, stop, points)
+    trace = np.full_like(time, 1.65)
+    late = time > kick
+    trace[late] += amplitude * np.exp(-(time[late] - kick) / tau) + offset
+    return time, trace
+
+
+def test_kick_recovery_of_a_decay():
+    time, trace = kicked()
+    recovery = measure.kick_recovery(time, [trace], KICK_S, 1.2e-6, 2e-3)
+    assert recovery == pytest.approx(TAU_S * math.log(1.0 / 2e-3), rel=0.01)
+
+
+def test_kick_recovery_tells_twice_the_time_constant():
+    time, trace = kicked(tau=2 * TAU_S)
+    recovery = measure.kick_recovery(time, [trace], KICK_S, 1.2e-6, 2e-3)
+    assert recovery == pytest.approx(2 * TAU_S * math.log(1.0 / 2e-3), rel=0.01)
+
+
+def test_kick_recovery_sees_a_new_resting_point():
+    time, trace = kicked(offset=0.1)
+    recovery = measure.kick_recovery(time, [trace], KICK_S, 1.2e-6, 2e-3)
+    assert recovery == pytest.approx(1.0e-6, rel=1e-6)
+
+
+def test_kick_recovery_takes_the_slower_either_order():
+    time, fast = kicked()
+    _, slow = kicked(tau=2 * TAU_S)
+    expected = 2 * TAU_S * math.log(1.0 / 2e-3)
+    assert measure.kick_recovery(time, [fast, slow], KICK_S, 1.2e-6, 2e-3) == pytest.approx(expected, rel=0.01)
+    assert measure.kick_recovery(time, [slow, fast], KICK_S, 1.2e-6, 2e-3) == pytest.approx(expected, rel=0.01)
+
+
+def test_kick_recovery_fails_when_nothing_moved():
+    time, trace = kicked(amplitude=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_recovery(time, [trace], KICK_S, 1.2e-6, 2e-3)
+
+
+def test_kick_recovery_fails_without_rest_before_the_kick():
+    time, trace = kicked()
+    with pytest.raises(measure.MeasureError):
+        measure.kick_recovery(time, [trace], 50e-9, 1.2e-6, 2e-3)
+
+
+def test_kick_recovery_fails_on_mismatched_vectors():
+    time, trace = kicked()
+    with pytest.raises(measure.MeasureError):
+        measure.kick_recovery(time, [trace[:-3]], KICK_S, 1.2e-6, 2e-3)
+
+
+# resting offset over the end of the power-up
+def test_end_offset_of_known_state():
+    time, trace = settling(swing=4e-3)
+    reference = np.full_like(time, 1.6438)
+    assert measure.end_offset(time, trace, reference, 200e-9) == pytest.approx(6.2e-3, abs=1e-4)
+
+
+def test_end_offset_is_a_magnitude_both_ways():
+    time, high = settling()
+    low = high - 0.05
+    assert measure.end_offset(time, high, low, 200e-9) == pytest.approx(0.05)
+    assert measure.end_offset(time, low, high, 200e-9) == pytest.approx(0.05)
+
+
+def test_end_offset_fails_on_a_window_past_the_record():
+    time, trace = settling()
+    with pytest.raises(measure.MeasureError):
+        measure.end_offset(time, trace, trace, 2e-6)
