@@ -42,8 +42,8 @@ SETTLE_SWING_V = 2e-3
 KICK_NODES = ("x1.c3", "x1.n6")
 KICK_CHARGE_C = 1e-12
 KICK_WIDTH_S = 1e-9
-KICK_FIRST_S = 200e-9
-KICK_SPAN_S = 1.2e-6
+KICK_FIRST_S = 100e-9
+KICK_SPAN_S = 1.1e-6
 KICK_BAND_V = 2e-3
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -287,14 +287,14 @@ def kick(env, options, code):
     """
     directory = env["SIGNOFF_DIR"]
     current = KICK_CHARGE_C / KICK_WIDTH_S
-    times = [KICK_FIRST_S + k * (KICK_SPAN_S + KICK_FIRST_S) for k in range(len(KICK_NODES))]
+    times = [KICK_FIRST_S + k * KICK_SPAN_S for k in range(len(KICK_NODES))]
     stop = times[-1] + KICK_SPAN_S
     lines = circuit(env, code, idle_source_running, options)
     lines.append("* charge kicks into the ladder")
     for number, (node, start) in enumerate(zip(KICK_NODES, times)):
         lines.append(f"Ikick{number} 0 {node} pulse(0 {current:g} {start:g} 0.1n 0.1n {KICK_WIDTH_S:g} 1)")
     traces = " ".join(f"v({node})" for node in LADDER_NODES)
-    lines += [f".save {traces}", ".control", f"tran 1n {stop:g} 0 1n", f"wrdata kick.txt {traces}", ".endc"]
+    lines += [f".save {traces}", ".control", f"tran 2n {stop:g} 0 2n", f"wrdata kick.txt {traces}", ".endc"]
     run_ngspice(lines, "kick", NGSPICE_TIMEOUT_S["kick"])
     time, values = measure.read_wrdata(os.path.join(directory, "kick.txt"), len(LADDER_NODES))
     recoveries = []

@@ -7,7 +7,7 @@ import os
 import re
 import sys
 
-FIGURES = ("f3db_mhz", "dev_db", "atten20_db", "gain_db", "code", "f3db_code4_mhz")
+FIGURES = ("f3db_mhz", "dev_db", "atten20_db", "gain_db", "code", "f3db_code4_mhz", "recovery_us")
 SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
 TARGET_MHZ = 10.0
 
@@ -87,6 +87,7 @@ def summary(samples):
         "dev_db": worst(samples, "dev_db", lambda value: value),
         "atten20_db": worst(samples, "atten20_db", lambda value: -value),
         "gain_db": worst(samples, "gain_db", lambda value: abs(value - gain_mean)),
+        "recovery_us": worst(samples, "recovery_us", lambda value: value),
     }
     return result
 

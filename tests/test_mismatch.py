@@ -14,17 +14,19 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 def write_samples(folder, rows):
     """One command.log a sample, as the ac bench prints it."""
-    for number, (f3db, dev, atten, code, untrimmed, gain) in enumerate(rows, 1):
+    for number, (f3db, dev, atten, code, untrimmed, gain, *rest) in enumerate(rows, 1):
+        recovery = rest[0] if rest else 0.4
         sample = folder / f"tt_sample_{number}"
         sample.mkdir()
         (sample / "command.log").write_text(
             "ladder: running ac_code4\n"
             f"f3db_mhz = {f3db}\ndev_db = {dev}\natten20_db = {atten}\ngain_db = {gain}\ncode = {code}\n"
-            f"f3db_code4_mhz = {untrimmed}\n")
+            f"f3db_code4_mhz = {untrimmed}\nrecovery_us = {recovery}\n")
     return str(folder)
 
 
-ROWS = [(10.1, 0.2, 35.0, 4, 9.0, -14.0), (9.8, 0.5, 34.0, 5, 10.0, -13.0), (10.3, 0.1, 31.0, 3, 11.0, -15.5)]
+ROWS = [(10.1, 0.2, 35.0, 4, 9.0, -14.0, 0.35), (9.8, 0.5, 34.0, 5, 10.0, -13.0, 0.62),
+        (10.3, 0.1, 31.0, 3, 11.0, -15.5, 0.41)]
 
 
 def test_untrimmed_sigma_of_a_known_spread(tmp_path):
@@ -43,8 +45,8 @@ def test_worst_samples_in_both_orders(tmp_path):
     reverse.mkdir()
     first = mismatch.summary(mismatch.read_samples(write_samples(forward, ROWS)))
     second = mismatch.summary(mismatch.read_samples(write_samples(reverse, list(reversed(ROWS)))))
-    assert first["worst"] == {"f3db_mhz": 3, "dev_db": 2, "atten20_db": 3, "gain_db": 3}
-    assert second["worst"] == {"f3db_mhz": 1, "dev_db": 2, "atten20_db": 1, "gain_db": 1}
+    assert first["worst"] == {"f3db_mhz": 3, "dev_db": 2, "atten20_db": 3, "gain_db": 3, "recovery_us": 2}
+    assert second["worst"] == {"f3db_mhz": 1, "dev_db": 2, "atten20_db": 1, "gain_db": 1, "recovery_us": 2}
 
 
 def test_cutoff_worst_is_farthest_from_target_on_either_side(tmp_path):
