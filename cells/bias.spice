@@ -6,16 +6,22 @@
 * from it. Each segment path holds one 10u/0.45u switch in either state, so the three
 * on-resistances (ron, typical) come out of the base and the code steps do not depend on them.
 * The effective width is w + 12 nm and each head adds 35 ohm at w=1u.
+* Binary segments alone change R by the same amount on every even step, which makes the step
+* at code 0 about half that at code 7 over a span of 0.57 in ln. With t2 high a shunt of 5.83
+* r4 therefore lies across the whole string, and the segments hold every code step near a
+* constant ratio of the cutoff (7.3 to 9.7%, fitted to the cutoff's own slope against R).
 .param r4=50.3k
 .param ron=140
+.param ronshunt=700
 .param rsheet=260
 .param rend=35
 .param wres=1u
-.param rbase={0.7525*r4-3*ron}
+.param rbase={0.8701*r4-3*ron}
 .param lbase={(rbase-2*rend)*(wres+0.012u)/rsheet}
-.param lseg0={(0.0825*r4-2*rend)*(wres+0.012u)/rsheet}
-.param lseg1={(0.165*r4-2*rend)*(wres+0.012u)/rsheet}
-.param lseg2={(0.33*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lseg0={(0.1101*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lseg1={(0.2269*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lseg2={(0.2325*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lshunt={(5.8292*r4-ronshunt-2*rend)*(wres+0.012u)/rsheet}
 
 * Every isolbox and every n-well of a bulk-at-source pmos has the size of the drawn device,
 * measured on the kit's Magic generators and checked clean with the kit's KLayout DRC. In um, an
@@ -61,6 +67,8 @@ XMbyp1 rtrim1 t1 rtrim2 vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=2
 XRseg2 rtrim2 rseg2 vss rppd w={wres} l={lseg2} b=0
 XMseg2 rseg2 t2n vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMbyp2 rtrim2 t2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRshunt rtop rshunt vss rppd w={wres} l={lshunt} b=0
+XMshunt rshunt t2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 700 ohm, 0.25% of the shunt
 
 * set the replica inputs at mid-rail
 XMmidtop mid mid vdd vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 1 uA
@@ -181,6 +189,7 @@ XCw_rtrim2 rtrim2 vss cparasitic c=1f
 XCw_rseg0 rseg0 vss cparasitic c=1f
 XCw_rseg1 rseg1 vss cparasitic c=1f
 XCw_rseg2 rseg2 vss cparasitic c=1f
+XCw_rshunt rshunt vss cparasitic c=1f
 XCw_mid mid vss cparasitic c=2f
 XCw_midlow midlow vss cparasitic c=1f
 XCw_rbp rbp vss cparasitic c=2f
