@@ -56,7 +56,7 @@ The cutoff before trim spreads with the rppd and cap_cmim tolerances and the dev
 3. Step the code up when the -3 dB frequency lies below 10 MHz and down when it lies above, and keep the code whose -3 dB frequency lies closest to 10 MHz.
 4. Store the code and drive it on trim[2:0] before every wake-up. The code is registered on every clock edge and sets the bias resistor when the bias starts.
 
-The trim resistor follows R(code) = R4(1 + 0.0825(4 - code)), so codes 0 to 7 give 0.75 to 1.33 times the conductance of code 4, and the vdta gm follows with it. One step moves the cutoff by 6 to 9%.
+The trim resistor holds each code step near a constant ratio, with R from 1.44 times R4 at code 0 to 0.757 times R4 at code 7 (see the note on the trim law). One step moves the cutoff by 7.0 to 9.7%, and the codes span 0.57 in ln.
 
 Results
 -------
@@ -205,35 +205,62 @@ At the six crossings of the supply, temperature and process ranges (``make cross
 Trim table
 ----------
 
-The cutoff in MHz at each code, from ``make sweep`` on the schematic before the core was drawn (no mismatch; not rerun on the extracted core, where the trim settles on code 3 at tt, 6 at ss_cold and 0 at ff_hot). At tt the trim search settles on code 4 and at ff_hot on code 1. At ss_cold the sweep stopped at code 0, whose operating point did not converge in the ac deck, so that column is not given; the ac bench at ss_cold reads 8.08 MHz at code 4 and 10.35 MHz at code 7, its trimmed code. The failed sweep at ss_cold is not mended yet.
+The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almgyr.toml sweep --samples 0``) on the extracted core without mismatch, at the three corners and at both temperature extremes of the passives (ff_hot at -40 C and ss_cold at 105 C). Code 0 at ff_hot with -40 C lies 11.7% below 10.8 MHz, and code 7 at ss_cold with 105 C lies 12.2% above 9.2 MHz.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
      - tt
+     - ss_cold
      - ff_hot
+     - ff_hot, -40 C
+     - ss_cold, 105 C
    * - 0
-     - 7.76
-     - 9.63
+     - 7.57
+     - 6.01
+     - 9.54
+     - 9.67
+     - 5.93
    * - 1
-     - 8.21
-     - 10.18
+     - 8.10
+     - 6.44
+     - 10.21
+     - 10.35
+     - 6.35
    * - 2
-     - 8.71
-     - 10.80
+     - 8.77
+     - 6.97
+     - 11.05
+     - 11.23
+     - 6.87
    * - 3
-     - 9.28
-     - 11.50
+     - 9.54
+     - 7.59
+     - 12.00
+     - 12.19
+     - 7.47
    * - 4
-     - 9.96
-     - 12.31
-   * - 5
-     - 10.73
+     - 10.37
+     - 8.25
+     - 13.05
      - 13.27
+     - 8.12
+   * - 5
+     - 11.12
+     - 8.86
+     - 13.98
+     - 14.25
+     - 8.70
    * - 6
-     - 11.63
-     - 14.39
+     - 12.09
+     - 9.63
+     - 15.19
+     - 15.48
+     - 9.47
    * - 7
-     - 12.75
-     - 15.74
+     - 13.23
+     - 10.54
+     - 16.59
+     - 16.97
+     - 10.32
