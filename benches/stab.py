@@ -5,8 +5,6 @@ import os
 import re
 import sys
 
-import numpy as np
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
@@ -21,12 +19,17 @@ SWEEP = "dec 100 1e4 3e9"
 RESTING_LIMIT_MV = 50
 
 # Each termination loop by the vdta lines whose n input is opened, the node that they close on,
-# and the node that it must rest near.
+# the node that it must rest near, and the capacitor node of the gyrator at that node.
 LOOPS = {
-    "n1": (("Xvdta_s",), "n1", "vmid"),
-    "n6": (("Xvdta_l",), "n6", "vmid"),
-    "vc": (("Xvdta_m1", "Xvdta_m2"), "vc", "vmid"),
+    "n1": (("Xvdta_s",), "n1", "vmid", "c1"),
+    "n6": (("Xvdta_l",), "n6", "vmid", "c3"),
+    "vc": (("Xvdta_m1", "Xvdta_m2"), "vc", "vmid", None),
 }
+# The loop of a termination is its vdta with the capacitance of its node. The gyrator at that node
+# would add its inductance, so its capacitor node is held at ac ground by a bench capacitor, which
+# leaves the operating point and the core's devices and wiring at the port as they are. The tank
+# of the last inductor with n6 is judged by the kick of the ac bench instead.
+AC_GROUND_F = 1e-6
 
 
 def deck_lines(env, name):
@@ -41,12 +44,12 @@ def probed_filter(env):
     """A copy of the top level with a Tian probe in front of the n input of every termination loop.
 
     Each probe is a 0 V source from the gates (fb_LOOP) to the node and a 0 A source into the node,
-    so with both at ac 0 the filter is exactly the one that the other benches simulate.
+    so with both at ac 0 the operating point is exactly the one that the other benches simulate.
     """
     with open(os.path.join(ROOT, "cells", "almgyr.spice")) as handle:
         lines = handle.read().splitlines()
     opened = {}
-    for loop, (instances, node, _) in LOOPS.items():
+    for loop, (instances, node, _, _) in LOOPS.items():
         for instance in instances:
             opened[instance.lower()] = (loop, node)
     probed = []
@@ -59,8 +62,10 @@ def probed_filter(env):
             fields[4] = f"fb_{loop}"
             line = " ".join(fields)
         if line.lower().startswith(".ends"):
-            for loop, (_, node, _) in LOOPS.items():
+            for loop, (_, node, _, capacitor) in LOOPS.items():
                 probed += [f"Vprobe_{loop} fb_{loop} {node} dc 0 ac 0", f"Iprobe_{loop} 0 {node} dc 0 ac 0"]
+                if capacitor:
+                    probed.append(f"Cground_{loop} {capacitor} vss {AC_GROUND_F:g}")
         probed.append(line)
     if opened:
         raise SystemExit(f"stab: no line for {' '.join(opened)} in the top level")
@@ -79,7 +84,7 @@ def termination_deck(env, options, code, probed):
     lines = [f".include {probed}" if line.endswith("/cells/almgyr.spice") else line
              for line in ladder.circuit(env, code, quiet_source, options)]
     lines += [".control", "op"]
-    for loop, (_, node, reference) in LOOPS.items():
+    for loop, (_, node, reference, _) in LOOPS.items():
         lines.append(f"let rest_{loop}_mv = 1000*(v(x1.{node}) - v(x1.{reference}))")
     lines.append("echo \"resting_mv = " + " ".join(f"$&rest_{loop}_mv" for loop in LOOPS) + "\"")
     for loop in LOOPS:
@@ -103,32 +108,6 @@ def termination_deck(env, options, code, probed):
         ]
     lines.append(".endc")
     return lines
-
-
-def margin(freq, gain):
-    """Least phase margin over every unity crossing, the frequency of the last crossing, and any problem.
-
-    The loop gain of a termination sits near one through the passband and crosses unity several
-    times. With its own vdta opened, the ladder keeps near-axis poles that turn the phase by up to
-    360 degrees between two points, so each margin is the angle between the gain and -1 at the
-    crossing rather than a phase followed up from DC. The loop must start as negative feedback (gain
-    of positive real part at the lowest frequency) and cross unity at least once.
-    """
-    if gain[0].real <= 0:
-        return None, None, "starts as positive feedback"
-    magnitude = np.abs(gain)
-    above = magnitude >= 1
-    crossings = np.nonzero(above[:-1] != above[1:])[0]
-    if not len(crossings):
-        return None, None, "has no unity crossing"
-    margins, frequencies = [], []
-    for k in crossings:
-        x0, x1 = np.log(magnitude[k]), np.log(magnitude[k + 1])
-        share = -x0 / (x1 - x0)
-        frequencies.append(freq[k] * (freq[k + 1] / freq[k]) ** share)
-        angle = np.angle(gain[k]) + share * np.angle(gain[k + 1] / gain[k])
-        margins.append(180 - abs(np.degrees(np.angle(np.exp(1j * angle)))))
-    return min(margins), frequencies[-1], None
 
 
 def read_gain(env, name):
@@ -158,7 +137,7 @@ def termination_loops(env, options):
                 freq, gain = read_gain(env, f"term_{loop}_code{code}.txt")
             except measure.MeasureError as error:
                 raise SystemExit(f"stab: {error}")
-            pm, crossover, problem = margin(freq, gain)
+            pm, crossover, problem = measure.loop_margin(freq, gain)
             if problem:
                 print(f"stab: the {loop} loop at code {code} {problem}", flush=True)
                 failed.append(code)

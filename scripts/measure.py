@@ -354,3 +354,35 @@ def end_offset(time, trace, reference, window):
     if not window > 0 or tail.sum() < 2 or time[-1] - window < time[0]:
         raise MeasureError("too few samples in the end window")
     return abs(float(np.mean(trace[tail] - reference[tail])))
+
+
+def loop_margin(freq, gain):
+    """Least phase margin over every unity crossing of a loop gain, the last crossing, and any problem.
+
+    Each margin is the angle between the gain and -1 at the crossing, so it needs no phase followed
+    up from DC. The loop must start as negative feedback (a gain of positive real part at the
+    lowest frequency) and cross unity at least once, or there is no margin to read.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 3:
+        raise MeasureError("loop gain needs matching frequency and gain vectors")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise MeasureError("loop gain holds nan or inf")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency does not rise")
+    if gain[0].real <= 0:
+        return None, None, "starts as positive feedback"
+    magnitude = np.abs(gain)
+    above = magnitude >= 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if not len(crossings):
+        return None, None, "has no unity crossing"
+    margins, frequencies = [], []
+    for k in crossings:
+        x0, x1 = np.log(magnitude[k]), np.log(magnitude[k + 1])
+        share = -x0 / (x1 - x0)
+        frequencies.append(freq[k] * (freq[k + 1] / freq[k]) ** share)
+        angle = np.angle(gain[k]) + share * np.angle(gain[k + 1] / gain[k])
+        margins.append(180 - abs(np.degrees(np.angle(np.exp(1j * angle)))))
+    return float(min(margins)), float(frequencies[-1]), None

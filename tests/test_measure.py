@@ -366,3 +366,67 @@ def test_end_offset_fails_on_a_window_past_the_record():
     time, trace = settling()
     with pytest.raises(measure.MeasureError):
         measure.end_offset(time, trace, trace, 2e-6)
+
+
+# loop margins
+def two_pole_loop(dc_gain, first_hz, second_hz, points=2000):
+    freq = np.logspace(3, 10, points)
+    return freq, dc_gain / ((1 + 1j * freq / first_hz) * (1 + 1j * freq / second_hz))
+
+
+def test_loop_margin_of_a_known_loop():
+    # crossing at the second pole: 45 degrees plus what the first pole leaves
+    freq, gain = two_pole_loop(1000 * math.sqrt(2), 100e3, 100e6)
+    margin, crossing, problem = measure.loop_margin(freq, gain)
+    assert problem is None
+    assert crossing == pytest.approx(100e6, rel=0.01)
+    assert margin == pytest.approx(180 - 90 - 45 + math.degrees(math.atan(100e3 / 100e6)), abs=0.3)
+
+
+def test_loop_margin_tells_a_lower_second_pole():
+    freq, gain = two_pole_loop(1000 * math.sqrt(2), 100e3, 100e6)
+    slow = measure.loop_margin(freq, gain)[0]
+    freq, gain = two_pole_loop(1000 * math.sqrt(2), 100e3, 50e6)
+    slower = measure.loop_margin(freq, gain)[0]
+    assert slower < slow - 10
+
+
+def shaped_loop(points):
+    """A loop gain through the given (Hz, magnitude, phase in degrees) points, log-interpolated."""
+    freq = np.logspace(3, 9, 3000)
+    hz, magnitude, phase = (np.array(column, dtype=float) for column in zip(*points))
+    level = np.interp(np.log10(freq), np.log10(hz), np.log10(magnitude))
+    angle = np.interp(np.log10(freq), np.log10(hz), phase)
+    return freq, 10 ** level * np.exp(1j * np.radians(angle))
+
+
+def test_loop_margin_takes_the_least_crossing_either_order():
+    # down through one at 1 MHz with 90 degrees left, up again at 10 MHz, down at 20 MHz with 30
+    late = shaped_loop([(1e3, 100, -5), (1e6, 1, -90), (5e6, 0.5, -95), (10e6, 1, -100),
+                        (14e6, 2, -120), (20e6, 1, -150), (1e9, 1e-3, -170)])
+    early = shaped_loop([(1e3, 100, -5), (1e6, 1, -150), (5e6, 0.5, -95), (10e6, 1, -100),
+                         (14e6, 2, -90), (20e6, 1, -90), (1e9, 1e-3, -170)])
+    margin, crossing, problem = measure.loop_margin(*late)
+    assert problem is None
+    assert crossing == pytest.approx(20e6, rel=0.01)
+    assert margin == pytest.approx(30, abs=0.5)
+    margin, crossing, problem = measure.loop_margin(*early)
+    assert crossing == pytest.approx(20e6, rel=0.01)
+    assert margin == pytest.approx(30, abs=0.5)
+
+
+def test_loop_margin_of_positive_feedback():
+    freq, gain = two_pole_loop(-100, 1e6, 100e6)
+    assert measure.loop_margin(freq, gain)[2] == "starts as positive feedback"
+
+
+def test_loop_margin_without_a_crossing():
+    freq, gain = two_pole_loop(0.5, 1e6, 100e6)
+    assert measure.loop_margin(freq, gain)[2] == "has no unity crossing"
+
+
+def test_loop_margin_fails_on_nan():
+    freq, gain = two_pole_loop(100, 1e6, 100e6)
+    gain[10] = complex("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margin(freq, gain)
