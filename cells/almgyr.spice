@@ -32,7 +32,7 @@ XCw_mir_bpc_c bpc_c vss cparasitic c=5f
 Xvdta_m1 vdd vss vret vc vc bn_c ib_c bnc_c bpc_c en en_n vdta_z
 Xvdta_m2 vdd vss vmid vc vc bn_c ib_c bnc_c bpc_c en en_n vdta_z
 Xvdta_c vdd vss vmid vc n1 bn_c ib_c bnc_c bpc_c en en_n vdta_z
-XCvc vc vss cap_cmim w=12.83u l=12.83u ; 0.25 pF puts the loop of vdta_m1 and vdta_m2 near 110 MHz, below the cascode poles
+XCvc vc vss cap_cmim w=19.87u l=19.87u ; 0.6 pF puts the loop of vdta_m1 and vdta_m2 near 50 to 60 MHz, where it keeps 60 degrees at every corner and code
 
 * ladder
 Xg1 vdd vss n1 n3 c1 vmid ib_g1 en en_n bn_g1 gyrator
