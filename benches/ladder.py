@@ -306,14 +306,26 @@ def kick(env, options, code):
 
 
 def bench_sweep(env, options):
-    """Cutoff at every trim code, for the trim table of the datasheet."""
-    cutoffs = {}
+    """Cutoff at every trim code, for the trim table of the datasheet.
+
+    A code that gives no cutoff or no resting state is reported and the sweep goes on to the
+    next code, so the table shows every code that works, and the bench fails at the end.
+    """
+    cutoffs, failures = {}, []
     for code in CODES:
-        cutoffs[code], _ = measure_code(env, options, code)
-    for code in CODES:
+        try:
+            cutoffs[code], _ = measure_code(env, options, code)
+        except SystemExit as error:
+            print(f"ladder: code {code} failed: {error}", flush=True)
+            failures.append(code)
+            continue
         if cutoffs[code] is None:
-            raise SystemExit(f"ladder: code {code} gave no cutoff")
-        report(f"f3db_code{code}_mhz", cutoffs[code] / 1e6, 5)
+            failures.append(code)
+    for code in CODES:
+        if cutoffs.get(code) is not None:
+            report(f"f3db_code{code}_mhz", cutoffs[code] / 1e6, 5)
+    if failures:
+        raise SystemExit(f"ladder: codes {' '.join(str(code) for code in failures)} gave no cutoff")
     print(f"code = {measure.best_code(cutoffs)}")
 
 

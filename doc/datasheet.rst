@@ -53,8 +53,9 @@ The cutoff before trim spreads with the rppd and cap_cmim tolerances and the dev
 
 1. Power the part, hold en low for two clock cycles, set trim to 4 and raise en.
 2. Wait for ready, apply a small sine (for example 20 mVpp at the pin) and measure the gain at 100 kHz and around 10 MHz.
-3. Step the code up when the -3 dB frequency lies below 10 MHz and down when it lies above, and keep the code whose -3 dB frequency lies closest to 10 MHz.
-4. Store the code and drive it on trim[2:0] before every wake-up. The code is registered on every clock edge and sets the bias resistor when the bias starts.
+3. Step the code up when the -3 dB frequency lies below 9.8 MHz and down when it lies above, and keep the code whose -3 dB frequency lies closest to 9.8 MHz. The aim lies below the centre of the window because a cutoff above 10 MHz costs about 0.5 dB of attenuation at 20 MHz a percent.
+4. Reject the part when the -3 dB frequency at the kept code lies outside 9.2 to 10.8 MHz.
+5. Store the code and drive it on trim[2:0] before every wake-up. The code is registered on every clock edge and sets the bias resistor when the bias starts.
 
 The trim resistor holds each code step near a constant ratio, with R from 1.44 times R4 at code 0 to 0.757 times R4 at code 7 (see the note on the trim law). One step moves the cutoff by 7.0 to 9.7%, and the codes span 0.57 in ln.
 

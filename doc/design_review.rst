@@ -300,3 +300,68 @@ Review of the drawn core
      - serious
      - The block runs take the lags of the two transconductors and the port wiring from the extracted core.
      - model at every corner (model_agreement); tests/test_model.py.
+
+Review of the terminations and the trim
+---------------------------------------
+
+The landed design with the drawn core was run from a clone whose path has capital letters, beyond the three corners at both temperature extremes of the passives, with kicks and long power-ups on the schematic and the extracted core, and its trim and bias were recomputed from the kit's figures. A run named here is a bench of ``signoff/almgyr.toml`` on the extracted core unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - In a clone whose path has capitals, ngspice lowercased the d_cosim path of the wake deck, the sequencer never ran, the hold never opened and wake_up read 2.699 us at every corner.
+     - serious
+     - The deck names the Icarus file alone, and the bench copies it into each run folder (see the note on the co-simulation path).
+     - tests/test_cosim_path.py runs the co-simulated sequencer from a folder with capitals and fails when the hold never opens. CI runs from a clone with capitals.
+   * - G2
+     - gm follows 1/R with an exponent of about 0.86, so the linear trim law spanned 0.50 in ln against a corner spread of 0.49. ff_hot sat on code 0 with 5.6% left to 10.8 MHz.
+     - serious
+     - Graded segments with a shunt across the string while t2 is high: every step 7.0 to 9.7%, span about 0.56 in ln, r4 placed for about 12% of margin at both end codes at the temperature extremes (see the note on the trim law).
+     - The sweep bench at the three corners and both extremes (datasheet trim table). The end-code rows with statistic 3sigma come with the compact core, which places r4 for good.
+   * - G3
+     - The cutoff's extremes lie at fast passives with -40 C and slow passives with 105 C, which no corner ran. Attenuation at 20 MHz read 29.87 and 29.01 dB there.
+     - serious
+     - The locked rows at both extremes run in CI. The graded trim covers both extremes in f3db. At ff_hot with -40 C the extracted core powers up into an oscillation at code 1, and at ss_cold with 105 C the attenuation misses (see the note on the fast and cold extreme). Both stand in signoff/pending.
+     - f3db, passband_deviation and attenuation_20mhz at both extremes, and the mismatch rows at the fast one.
+   * - G4
+     - The untrimmed sigma (6.14% at tt) is about half the bias's replica path and a fifth its loop.
+     - serious
+     - Averaging of the replica's follower, quad and mirror copies (see the note on averaging the bias replica). The servo's margin and start-up limit how far it goes.
+     - f3db_untrimmed_sigma; ``make mismatch``.
+   * - G5
+     - n6 has no capacitor, and without the core's wiring the schematic view powered up into a 44 to 51 MHz oscillation, which the ac bench read as a resting offset of 266.8 mV or 24.86 mV by where its one sample fell.
+     - serious
+     - The filter benches fail a power-up whose ladder nodes still swing more than 2 mV over its last 200 ns, and the ac bench kicks 1 pC into c3 and into n6 at the best code. The vdta_l loop stays short of 60 degrees, because every element at n6 made the extracted core's last section oscillate at ff_hot, and the zero that the drawn core needs over-compensates a core with less lag (see the note on the termination loops).
+     - kick_recovery at the three corners and kick_recovery_crossings at the six crossings; termination_loop_phase_margin, which stands in signoff/pending.
+   * - G8
+     - signoff/pending kept the n6 offset at tt, -40 C and the ss_cold sweep at code 0, both read from the oscillation of G5.
+     - minor
+     - Rerun and removed. tt, -40 C rests 3.7 mV from vmid and recovers from the kick in 0.37 us, and the sweep at ss_cold runs every code.
+     - n6_resting_offset_crossings and kick_recovery_crossings in ``signoff/crossings.toml``; the sweep bench at ss_cold.
+   * - H2
+     - Eight times the replica's area means about 16 copies, about 1.4 mW more, and longer replica devices lose the tracking over the corners.
+     - serious
+     - Copies at the quad's own size and density, their current in the power table of the note on averaging the bias replica, active power at most 6.5 mW at tt.
+     - thd p_mw at tt; active_power.
+   * - H3
+     - The schematic view takes the old core's port wiring off the ladder capacitors, so c3 carries 0.56 pF there and the last inductor is 69% of its value. An element at n6 costs stopband.
+     - serious
+     - Stability at n6 was run with no port wiring (schematic, ladder capacitors restored) and with the core's 161 fF. No element at n6 held both, so none is added, and its cost is not spent (see the note on the termination loops).
+     - The stab bench on both views; the kick of the ac bench.
+   * - H4
+     - The vc pair's loop had about 47 to 57 degrees.
+     - serious
+     - XCvc at 0.6 pF: 62.8 degrees or more at every corner and code. The cancellation costs about 0.2 dB of attenuation at 20 MHz at a fixed code.
+     - termination_loop_phase_margin (pm_vc_deg); ac and tran.
+   * - H5
+     - Each trim code runs its own 1.5 us power-up, so the new rows and a kick on every power-up would take CI to 31 to 39 minutes.
+     - minor
+     - The search measures code 4, jumps to the code that the trim law predicts and walks from there. The kick runs once, at the best code, in a transient of its own.
+     - tests/test_search.py; the time of ``.ci/run``.

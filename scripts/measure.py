@@ -7,7 +7,10 @@ import numpy as np
 
 PASSBAND_REF_HZ = 100e3
 DEVIATION_TOP_HZ = 7e6
-TARGET_FC_HZ = 10e6
+# The trim aims below the centre of the 9.2 to 10.8 MHz window, because a cutoff above 10 MHz
+# costs attenuation at 20 MHz, about 0.5 dB a percent, while a low one costs no row. With steps
+# of at most 9.7% every trimmed code still lands inside the window.
+TARGET_FC_HZ = 9.8e6
 
 
 class MeasureError(Exception):

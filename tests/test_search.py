@@ -22,7 +22,7 @@ def law(cutoff4, step_ln=0.082):
     return measure_code, visited
 
 
-@pytest.mark.parametrize("cutoff4, expected", [(10e6, 4), (13.28e6, 1), (8.12e6, 7), (30e6, 0), (3e6, 7)])
+@pytest.mark.parametrize("cutoff4, expected", [(9.8e6, 4), (13.28e6, 0), (8.12e6, 6), (30e6, 0), (3e6, 7)])
 def test_predicted_code(cutoff4, expected):
     assert ladder.predicted_code(cutoff4) == expected
 
@@ -32,7 +32,7 @@ def test_search_finds_the_closest_code(monkeypatch, cutoff4):
     measure_code, visited = law(cutoff4)
     monkeypatch.setattr(ladder, "measure_code", measure_code)
     code, cutoffs, _ = ladder.search({}, "")
-    closest = min(range(8), key=lambda c: abs(cutoff4 * math.exp(0.082 * (c - 4)) - 10e6))
+    closest = min(range(8), key=lambda c: abs(cutoff4 * math.exp(0.082 * (c - 4)) - ladder.measure.TARGET_FC_HZ))
     print(f"test_search: {cutoff4 / 1e6:.2f} MHz at code 4 visits {visited} and picks {code}")
     assert code == closest
     assert 4 in cutoffs
@@ -45,7 +45,7 @@ def test_search_survives_another_step(monkeypatch, step_ln):
     measure_code, visited = law(13.0e6, step_ln)
     monkeypatch.setattr(ladder, "measure_code", measure_code)
     code, _, _ = ladder.search({}, "")
-    closest = min(range(8), key=lambda c: abs(13.0e6 * math.exp(step_ln * (c - 4)) - 10e6))
+    closest = min(range(8), key=lambda c: abs(13.0e6 * math.exp(step_ln * (c - 4)) - ladder.measure.TARGET_FC_HZ))
     assert code == closest
 
 
@@ -54,7 +54,7 @@ def test_search_measures_every_code_when_a_code_has_no_cutoff(monkeypatch):
 
     def measure_code(env, options, code):
         visited.append(code)
-        return (None if code == 4 else 10e6 * math.exp(0.082 * (code - 3))), None
+        return (None if code == 4 else 9.8e6 * math.exp(0.082 * (code - 3))), None
 
     monkeypatch.setattr(ladder, "measure_code", measure_code)
     code, _, _ = ladder.search({}, "")

@@ -1,47 +1,80 @@
 Termination loops
 =================
 
-vdta_s at n1, vdta_l at n6 and the pair vdta_m1 and vdta_m2 at vc each return their output to their own n input, so each is a loop that needs 60 degrees of phase margin. The stab bench opens one loop at a time at the n input with Tian's probe, in the whole filter at codes 0, 4 and 7 after a power-up of its own, and prints pm_n1_deg, pm_n6_deg, pm_vc_deg, their last crossings (ugf_*_mhz) and the worst of them as pm_term_deg.
+vdta_s at n1, vdta_l at n6 and the pair vdta_m1 and vdta_m2 at vc each return their output to their own n input, so each is a loop that needs 60 degrees of phase margin with the capacitance of its node. The stab bench opens one loop at a time at the n input with Tian's probe, in the whole filter at codes 0, 4 and 7 after a power-up of its own, and prints pm_n1_deg, pm_n6_deg, pm_vc_deg, their last crossings (ugf_*_mhz) and the worst of them as pm_term_deg.
 
 Reading the loop gain
 ---------------------
 
-With its vdta opened, the ladder behind n1 or n6 is terminated at one end only, so the loop gain sits near one through the passband and crosses unity several times. The opened ladder keeps poles close to the axis, and on the extracted core those near 11 MHz already lie just right of it (the phase of the n1 loop turns by about 100 degrees between two points of a 100-a-decade sweep). A phase followed up from DC therefore reads -74 degrees for a loop that returns from every kick. The bench reads, at every unity crossing, the angle between the loop gain and -1 and keeps the least. A loop that starts as positive feedback or never crosses unity prints no margin, so its row fails. Judge stability in transient as well, with a kick into c3 and into n6.
+A first version of the bench opened each loop with the rest of the filter in place. With its own termination opened, the ladder behind n1 or n6 is terminated at one end only, so the loop gain sits near one through the passband, crosses unity several times and turns by up to 360 degrees between two sweep points near the ladder's own poles (about 11 MHz). No margin read there describes the termination: it describes the ladder. The loop of a termination is its vdta with the capacitance of its node, so the bench now holds the capacitor node of the gyrator at that node (c1 for n1, c3 for n6) at ac ground with a 1 uF bench capacitor. That leaves the operating point, the ladder capacitor, the core's devices and wiring at the port, the hold switch, the follower and the wire load on the node, and removes only the inductance. The tank of the last inductor with n6 is judged in transient by the kick of the ac bench. Each margin is the angle between the loop gain and -1 at every unity crossing, the least of them kept (loop_margin in scripts/measure.py). A loop that starts as positive feedback or has no crossing prints no margin, so its row fails.
 
-Note that the generator must carry no ac source in these runs. An early version reused the ac bench's generator at ac 1, which added the filter's own response to every probe run and read the DC loop gain of n1 and n6 as 0.33.
+Note that the generator must carry no ac source in these runs. An early version reused the ac bench's generator at ac 1, which added the filter's own response to every probe run.
 
-Oscillation of the last section
--------------------------------
+Margins on the extracted core
+-----------------------------
 
-Cause: n6 has no ladder capacitor. Above the band the last gyrator turns into a tank with the capacitance on n6, and its port b shows a negative conductance of the order of 50 uS between 50 and 120 MHz, where the lag of its two transconductors passes 90 degrees and turns the zero device's conductance negative as well. The loop of vdta_l then crosses unity with the loop gain within 5 to 25 degrees of -1, and on the schematic view at tt and -40 C the filter oscillates from rail to rail at 44 to 51 MHz on n6, c3 and n5.
-
-Which runs show it:
+From ``signoff sim signoff/almgyr.toml stab --corner C --samples 0`` on the committed cells, worst of codes 0, 4 and 7:
 
 .. list-table::
    :header-rows: 1
 
-   * - View, corner, change on n6 or the last gyrator
-     - pm_n6_deg, code 4 unless noted
-     - Crossing (MHz)
-   * - extracted, tt, as committed
-     - 19.7 / 18.4 / 17.3 (codes 0, 4, 7)
-     - 44 / 55 / 69
-   * - schematic, tt, as committed
-     - 22.0 (code 0)
-     - 85
-   * - schematic, tt, -40 C, 200 fF cap_cmim on n6
-     - 25.4, open loop resonant at 55 MHz
-     - 82
-   * - schematic, tt, -40 C, 0.5 pF cap_cmim across XMzero3
-     - 15.6
-     - 81
-   * - schematic, tt, -40 C, XMzero3 twice as wide
-     - 4.2
-     - 101
-   * - schematic, tt, -40 C, 20 kohm rppd and 0.4 pF cap_cmim from n6 to vss
-     - 9.7
-     - 120
+   * - Loop
+     - tt
+     - ss_cold
+     - ff_hot
+   * - n1 (deg, at MHz)
+     - 80.3 at 25.4
+     - 81.5 at 21.3
+     - 79.0 at 30.2
+   * - n6
+     - 46.0 at 71.4
+     - 47.5 at 64.6
+     - 44.5 at 78.5
+   * - vc, 0.6 pF
+     - 66.0 at 62.7
+     - 68.9 at 52.5
+     - 62.8 at 74.8
 
-The runs were ``signoff sim signoff/almgyr.toml stab --corner tt --samples 0`` (with ``--schematic --at temp=-40`` where noted) on a copy of the top level changed as listed. On the schematic view at tt and -40 C as committed, a ramped power-up left n6 swinging 2.2 Vpp and c3 3.1 Vpp, and a 1 mA, 1 ns pulse into c3 or n6 did not die away within 1 us.
+The vc loop had 42.5 degrees at tt and 37.6 at ff_hot with 0.25 pF on vc. 0.6 pF puts it at 62.8 degrees or more (see the note on the oscillation of the cancellation loop). The n6 loop stays short of 60 degrees, and termination_loop_phase_margin stands in signoff/pending.
 
-None of the passive elements at n6 gives the margin, because the negative conductance comes from the last gyrator itself and rises with frequency faster than a damper that spares the band can follow. A fix must lower the lag of the gyrator's transconductors above 50 MHz, or give vdta_l enough bandwidth that its loop stays damped where port b is active. This is left open, and pm_term_deg stays below 60 degrees. The vc loop also stays under 60 degrees with XCvc at 0.25 pF (see the note on the oscillation of the cancellation loop).
+Why n6 is not mended
+--------------------
+
+n6 carries no ladder capacitor. Its loop crosses unity near 70 MHz with about 200 fF on the node (161 fF of it the core's port wiring), where vdta_l lags by about 44 degrees. A capacitance of about 100 to 200 fF more on n6 would give 60 degrees, and an estimate from the measured loop put a 20 kohm and 200 fF damper at 73 degrees. Every element tried at n6 on the extracted core made the last section unstable instead. The c3 and n6 pair is itself a loop through gyrator 3 and vdta_l, and the drawn core's lag (8 to 10 degrees a transconductor at 10 MHz) leaves it little margin. Capacitance at n6 adds the lag of the pole gm/C(n6) to that loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element from n6 to vss (vc at 0.6 pF)
+     - pm_n6_deg, tt, code 4
+     - Last section
+   * - none
+     - 46.8
+     - recovers from both kicks at every corner and crossing (at most 0.61 us)
+   * - 170 fF cap_cmim
+     - not read
+     - oscillates at 26 MHz after power-up at tt (c3 2.2 Vpp)
+   * - 3.7 kohm rppd and 170 fF
+     - not read
+     - oscillates after power-up at tt
+   * - 20 kohm and 200 fF
+     - 73.6
+     - ff_hot does not recover from the kick within 1.1 us
+   * - 40 kohm and 500 fF
+     - 63.0
+     - ff_hot does not recover from the kick within 1.1 us
+   * - 20 kohm and 150 fF, 15 kohm and 250 fF
+     - not read
+     - ff_hot does not recover from the kick within 1.1 us
+   * - 10 kohm and 300 fF
+     - not read
+     - oscillates after power-up at ff_hot (c3 3.4 Vpp)
+
+The runs were the ac bench (``--corner tt`` and ``--corner ff_hot``) and a stab bench limited to code 4, on copies of the top level changed as listed.
+
+The zero against a core with less lag
+-------------------------------------
+
+The schematic view of the core has less lag than the extracted one. With the ladder capacitors restored to their values for a core without port wiring and the zero devices at 3.0 ns (widths in proportion to the restored capacitors), the filter powers up into a 50 MHz oscillation of c3 and n6 at tt. The same view with the zeros at 2.0 ns or 1.07 ns powers up at rest (pm_n6_deg 53.7 with a 20 kohm and 200 fF damper). With the zeros at 3.0 ns a damper of 10 kohm and 300 fF or 5 kohm and 300 fF also brings that view to rest (pm_n6_deg 80.2 and 76.2), but the same damper on the extracted core oscillates at ff_hot, as the table shows. The zero that the drawn core needs over-compensates a core with less lag, and no element at n6 covers both cores. The compact core brings the lag down and its zero to about 2 ns, after which n6 can take its element. Until then the design keeps n6 without an element and the zero at 3.0 ns, which is stable on the extracted core at every corner and crossing.
+
+On the committed schematic view (``--schematic``, ladder capacitors less the old core's port wiring, zeros at 3.0 ns) the power-up ends in the same 50 MHz oscillation at tt, ss_cold and ff_hot, so that view gives no recovery figure.

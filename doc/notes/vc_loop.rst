@@ -7,4 +7,4 @@ A 0.25 pF cap_cmim (XCvc) from vc to vss puts the loop's crossover near 110 MHz,
 
 The termination loops of the stab bench read this loop at 41.5 to 43.6 degrees on the extracted core at tt (codes 7 and 0), its crossing at 80 to 128 MHz. The phase of its loop gain passes -120 degrees where the gain is still about 1.75, at every code, so a capacitor of about 0.5 pF is needed for 60 degrees. With XCvc at 0.5 pF (w = l = 18.22u) the loop read 63.4 degrees at code 0 and 62.7 degrees at code 4 (crossing 45 and 58 MHz, stab bench, tt).
 
-That capacitor is not committed. It delays vc, and with it the cancellation of vret, enough to lower the cutoff by about 0.7% (10.369 to 10.289 MHz at code 4, ac bench at tt). The trim search then picks code 4 instead of code 3, and the attenuation at 20 MHz reads 29.37 dB against the row's 30 dB. At a fixed code the loss is small (32.22 to 32.04 dB at code 3, 29.44 to 29.37 dB at code 4), so the larger capacitor needs a re-centred trim or more attenuation margin before it can land.
+XCvc is now 0.6 pF (w = l = 19.87u), which reads 66.0, 68.9 and 62.8 degrees at tt, ss_cold and ff_hot, worst of codes 0, 4 and 7 (stab bench on the committed cells). It delays vc, and with it the cancellation of vret, enough to lower the cutoff at code 4 by about 1% (10.369 to 10.267 MHz, ac bench at tt). At a fixed code the cost in attenuation at 20 MHz is small (29.44 dB at 10.369 MHz against 29.23 dB at 10.267 MHz, code 4 at tt, both ac bench), but the attenuation at tt now misses the row for another reason: the graded trim law lands tt on code 4 at 10.27 MHz, where the drawn core's lag leaves less than 30 dB (see the note on the trim law).
