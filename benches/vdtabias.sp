@@ -6,8 +6,8 @@
 .param bit0={code-2*floor(code/2)}
 
 * gm1 at tt from this bench, and the cutoff it gives at code 4
-.csparam gm1_tt=97.54
-.csparam fc_tt=10.16
+.csparam gm1_tt=99.48
+.csparam fc_tt=10.37
 
 * Give the operating point more iterations and a 1 Tohm shunt on every node, because at ss_cold
 * it otherwise stalls on the isolbox diodes.

@@ -3,19 +3,22 @@
 
 * size the trim resistor
 * r4 is the loop resistance at code 4 and the only value to retune, since every length follows
-* from it. Each segment path holds one 10u/0.45u switch in either state, so the three
+* from it. Each segment path holds one 40u/0.45u switch in either state, so the three
 * on-resistances (ron, typical) come out of the base and the code steps do not depend on them.
 * The effective width is w + 12 nm and each head adds 35 ohm at w=1u.
+* The loop runs four quad units in parallel, so r4 and every switch resistance are a quarter of
+* those of a one-unit loop. The string is 2u wide to keep the area, and so the mismatch, of the
+* one-unit string.
 * Binary segments alone change R by the same amount on every even step, which makes the step
 * at code 0 about half that at code 7 over a span of 0.57 in ln. With t2 high a shunt of 5.83
 * r4 therefore lies across the whole string, and the segments hold every code step near a
 * constant ratio of the cutoff (7.3 to 9.7%, fitted to the cutoff's own slope against R).
-.param r4=50.3k
-.param ron=140
-.param ronshunt=700
+.param r4=12.94k
+.param ron=35
+.param ronshunt=175
 .param rsheet=260
-.param rend=35
-.param wres=1u
+.param rend=17.5
+.param wres=2u
 .param rbase={0.8701*r4-3*ron}
 .param lbase={(rbase-2*rend)*(wres+0.012u)/rsheet}
 .param lseg0={(0.1101*r4-2*rend)*(wres+0.012u)/rsheet}
@@ -34,41 +37,42 @@
 * the sources, so the loop holds the series gm of the quad, not that of a lone nmos, at 1.5/R
 * for K = 16. The pmos gates sit at vss and at rtop, which keeps the trim string next to vss.
 * K = 16 rather than 4 puts three quarters of the overdrive across R instead of half, and the
-* offsets of the loop devices then move gm 40% less.
-XMn1 ngate ngate source1 source1 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the vdta quad nmos
-XDiso1 source1 vdd vss isolbox w=5u l=8.28u
-XMp1 vss vss source1 source1 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; the vdta quad pmos
-XCnwsource1 source1 vss cparasitic c=15.8f
-XMn2 drain2 ngate source2 source2 sg13_hv_nmos w=64u l=0.5u ng=16 as=14.4p ad=12.2p ps=94.6u pd=76.2u ; K = 16 in fingers of XMn1
-XDiso2 source2 vdd vss isolbox w=18.2u l=8.28u
-XMp2 rtop rtop source2 source2 sg13_hv_pmos w=160u l=0.5u ng=16 as=36p ad=30.4p ps=204.6u pd=166.1u ; K = 16 in fingers of XMp1
-XCnwsource2 source2 vss cparasitic c=55f
-XM3 pgate pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; long L keeps the copies insensitive to vdd, 16u for Vds margin of XMcas2 at ss_cold
-XM4 ngate pgate vdd vdd sg13_hv_pmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; three quarters, XMvc brings the rest
+* offsets of the loop devices then move gm 40% less. Every loop device has four times the
+* fingers of one quad unit, which averages their offsets over four.
+XMn1 ngate ngate source1 source1 sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; four vdta quad nmos units
+XDiso1 source1 vdd vss isolbox w=7.64u l=8.28u
+XMp1 vss vss source1 source1 sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; four vdta quad pmos units
+XCnwsource1 source1 vss cparasitic c=23.6f
+XMn2 drain2 ngate source2 source2 sg13_hv_nmos w=256u l=0.5u ng=64 as=49.84p ad=48.64p ps=288.92u pd=280.32u ; K = 16 in fingers of XMn1
+XDiso2 source2 vdd vss isolbox w=60.44u l=8.28u
+XMp2 rtop rtop source2 source2 sg13_hv_pmos w=640u l=0.5u ng=64 as=124.6p ad=121.6p ps=684.92u pd=664.32u ; K = 16 in fingers of XMp1
+XCnwsource2 source2 vss cparasitic c=180.4f
+XM3 pgate pgate vdd vdd sg13_hv_pmos w=64u l=2u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u ; long L keeps the copies insensitive to vdd, 16u a unit for the Vds margin of XMcas2 at ss_cold
+XM4 ngate pgate vdd vdd sg13_hv_pmos w=48u l=2u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u ; three quarters, XMvc brings the rest
 
 * Hold the drain of XMn2 at ngate, the drain voltage of XMn1, so that drain-induced barrier
 * lowering cancels. XMvc runs at a quarter of the current in a quarter of the width of XMcas2
 * and returns its current into ngate, which is why XM4 supplies only three quarters.
-XMcas2 pgate vcasc drain2 drain2 sg13_hv_nmos w=64u l=0.5u ng=16 as=14.4p ad=12.2p ps=94.6u pd=76.2u
-XDiso3 drain2 vdd vss isolbox w=18.2u l=8.28u
-XMvc vcasc vcasc ngate ngate sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XDiso4 ngate vdd vss isolbox w=7.64u l=8.28u
-XM7 vcasc pgate vdd vdd sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a quarter of the loop current
+XMcas2 pgate vcasc drain2 drain2 sg13_hv_nmos w=256u l=0.5u ng=64 as=49.84p ad=48.64p ps=288.92u pd=280.32u
+XDiso3 drain2 vdd vss isolbox w=60.44u l=8.28u
+XMvc vcasc vcasc ngate ngate sg13_hv_nmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+XDiso4 ngate vdd vss isolbox w=18.2u l=8.28u
+XM7 vcasc pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; a quarter of the loop current
 
 * trim the loop resistor
 * The switch bulks stay at vss because the whole string sits within 0.3 V of it.
 XRbase rtop rtrim0 vss rppd w={wres} l={lbase} b=0
 XRseg0 rtrim0 rseg0 vss rppd w={wres} l={lseg0} b=0
-XMseg0 rseg0 t0n rtrim1 vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 140 ohm, on while the segment counts
-XMbyp0 rtrim0 t0 rtrim1 vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; shorts the segment when t0 is 1
+XMseg0 rseg0 t0n rtrim1 vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; about 35 ohm, four fingers of the one-unit switch, on while the segment counts
+XMbyp0 rtrim0 t0 rtrim1 vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; shorts the segment when t0 is 1
 XRseg1 rtrim1 rseg1 vss rppd w={wres} l={lseg1} b=0
-XMseg1 rseg1 t1n rtrim2 vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMbyp1 rtrim1 t1 rtrim2 vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMseg1 rseg1 t1n rtrim2 vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMbyp1 rtrim1 t1 rtrim2 vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XRseg2 rtrim2 rseg2 vss rppd w={wres} l={lseg2} b=0
-XMseg2 rseg2 t2n vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMbyp2 rtrim2 t2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMseg2 rseg2 t2n vss vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMbyp2 rtrim2 t2 vss vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XRshunt rtop rshunt vss rppd w={wres} l={lshunt} b=0
-XMshunt rshunt t2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 700 ohm, 0.25% of the shunt
+XMshunt rshunt t2 vss vss sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; about 175 ohm, 0.25% of the shunt
 
 * set the replica inputs at mid-rail
 XMmidtop mid mid vdd vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 1 uA
@@ -76,65 +80,215 @@ XMmidbot midlow midlow mid mid sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps
 XCnwmid mid vss cparasitic c=29f
 XMmiden midlow en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* copy one output through a replica of biasmir and two of half a vdta first stage
+* copy one output through replicas of biasmir and of half a vdta first stage
 * The followers of a vdta sit at large Vds and its quad devices at small Vds, so its quad
 * current is not a fixed multiple of ib (0.68 to 0.86 of it over the corners). The replica
 * repeats every device of that path at the same size and bias, down to the isolation and
-* n-well lines, and servo settles where the replica quads carry the loop current. Two follower
-* and quad copies share their nodes, so their mismatch averages, which halves its share of the
-* common gm error.
-XMrout rbp servo_fb vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as an output
-XMrdp rbp rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; the biasmir devices
-XMrcp rbn rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMrdn rbn rbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* n-well lines, and servo settles where the replica quads carry the loop current. The copies of
+* each group share their nodes, so their mismatch averages. Biasmir copies, followers and quads
+* drive only gates, so each group has its own count, weighted by its share of the gm error and
+* its current: 3 biasmir, 8 pmos follower, 20 nmos follower and 12 quad copies.
 
-* first follower and quad copy
-XMrsp1 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the vdta follower devices
-XMrfp1 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* replica biasmir copies
+XMrout1 rbp servo_fb vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as an output
+XMrdp1 rbp rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdp
+XMrcp1 rbn rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMcp
+XMrdn1 rbn rbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdn
+XMrout2 rbp servo_fb vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as an output
+XMrdp2 rbp rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdp
+XMrcp2 rbn rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMcp
+XMrdn2 rbn rbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdn
+XMrout3 rbp servo_fb vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as an output
+XMrdp3 rbp rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdp
+XMrcp3 rbn rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMcp
+XMrdn3 rbn rbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdn
+
+* pmos follower copies
+XMrsp1 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrfp1 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
 XCnwfp1 rpu vss cparasitic c=10.6f
-XMrsn1 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrfn1 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrsp2 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrfp2 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
+XCnwfp2 rpu vss cparasitic c=10.6f
+XMrsp3 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrfp3 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
+XCnwfp3 rpu vss cparasitic c=10.6f
+XMrsp4 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrfp4 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
+XCnwfp4 rpu vss cparasitic c=10.6f
+XMrsp5 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrfp5 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
+XCnwfp5 rpu vss cparasitic c=10.6f
+XMrsp6 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrfp6 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
+XCnwfp6 rpu vss cparasitic c=10.6f
+XMrsp7 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrfp7 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
+XCnwfp7 rpu vss cparasitic c=10.6f
+XMrsp8 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrfp8 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
+XCnwfp8 rpu vss cparasitic c=10.6f
+
+* nmos follower copies
+XMrsn1 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn1 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn1 rnd vdd vss isolbox w=5u l=6.28u
-XMrqn1 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the vdta quad branch
+XMrsn2 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn2 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn2 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn3 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn3 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn3 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn4 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn4 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn4 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn5 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn5 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn5 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn6 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn6 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn6 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn7 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn7 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn7 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn8 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn8 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn8 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn9 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn9 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn9 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn10 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn10 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn10 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn11 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn11 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn11 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn12 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn12 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn12 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn13 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn13 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn13 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn14 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn14 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn14 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn15 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn15 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn15 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn16 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn16 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn16 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn17 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn17 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn17 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn18 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn18 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn18 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn19 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn19 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn19 rnd vdd vss isolbox w=5u l=6.28u
+XMrsn20 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrfn20 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
+XDifn20 rnd vdd vss isolbox w=5u l=6.28u
+
+* quad branch copies, each fed by one XM3 unit
+XMsrc1 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn1 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
 XDiqn1 rsa vdd vss isolbox w=5u l=8.28u
-XMrqp1 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMrqp1 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
 XCnwqp1 rsa vss cparasitic c=15.8f
-XMrb1 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMrcpu1 rpu en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; the vdta power-down clamps
+XMrb1 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc2 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn2 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn2 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp2 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp2 rsa vss cparasitic c=15.8f
+XMrb2 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc3 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn3 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn3 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp3 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp3 rsa vss cparasitic c=15.8f
+XMrb3 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc4 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn4 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn4 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp4 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp4 rsa vss cparasitic c=15.8f
+XMrb4 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc5 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn5 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn5 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp5 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp5 rsa vss cparasitic c=15.8f
+XMrb5 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc6 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn6 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn6 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp6 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp6 rsa vss cparasitic c=15.8f
+XMrb6 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc7 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn7 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn7 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp7 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp7 rsa vss cparasitic c=15.8f
+XMrb7 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc8 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn8 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn8 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp8 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp8 rsa vss cparasitic c=15.8f
+XMrb8 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc9 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn9 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn9 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp9 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp9 rsa vss cparasitic c=15.8f
+XMrb9 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc10 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn10 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn10 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp10 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp10 rsa vss cparasitic c=15.8f
+XMrb10 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc11 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn11 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn11 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp11 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp11 rsa vss cparasitic c=15.8f
+XMrb11 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc12 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit
+XMrqn12 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMq1an
+XDiqn12 rsa vdd vss isolbox w=5u l=8.28u
+XMrqp12 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as XMq1ap
+XCnwqp12 rsa vss cparasitic c=15.8f
+XMrb12 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMb1a
+XMsrc13 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit, makes up the XMsink current
+XMsrc14 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; one XM3 unit, makes up the XMsink current
+
+* clamp the shared follower nodes in power-down
+XMrcpu1 rpu en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMc1pu
 XMrcnd1 rnd en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* second follower and quad copy
-XMrsp2 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMrfp2 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XCnwfp2 rpu vss cparasitic c=10.6f
-XMrsn2 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrfn2 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDifn2 rnd vdd vss isolbox w=5u l=6.28u
-XMrqn2 rta rpu rsa rsa sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XDiqn2 rsa vdd vss isolbox w=5u l=8.28u
-XMrqp2 rba rnd rsa rsa sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XCnwqp2 rsa vss cparasitic c=15.8f
-XMrb2 rba rba vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMrcpu2 rpu en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrcnd2 rnd en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
 * feed the replica quads from copies of the loop current
-* XMsrc1 and XMsrc2 supply twice the loop current straight into rta, and XMcg passes what the
-* quads do not take into servo, so no nmos mirror stands between the two currents. XMcg holds
-* rta where the vdta's diode XMt1a holds its quad drain, from a diode copy XMrt at the loop
-* current and a stacked diode XMcgb at the density of XMcg. The stack takes its current from the
-* loop, not from the replica, which would leave a second state with servo low and XMcg off.
-XMsrc1 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; copy of XM3
-XMsrc2 rta pgate vdd vdd sg13_hv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; copy of XM3
-XMcg servo vbp rta vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; runs at the XMsink current
+* One XM3 unit for each quad copy feeds rta, and XMcg passes what the quads do not take into
+* servo, so no nmos mirror stands between the two currents. XMcg holds rta where the vdta's
+* diode XMt1a holds its quad drain, from a diode copy XMrt at the loop current and a stacked
+* diode XMcgb at the density of XMcg. The stack takes its current from the loop, not from the
+* replica, which would leave a second state with servo low and XMcg off.
+* XMsink draws about two quad currents, a sixth of the quad diodes' W/L, and two more XM3 units
+* (XMsrc13, XMsrc14) make them up. XMcg's gm then puts the pole at rta well above the servo
+* crossover, and servo falls back from its start-up overshoot within the budget.
+XMcg servo vbp rta vdd sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; runs at the XMsink current, at XMcgb's density
 XMrt rtg rtg vdd vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; the vdta quad diode
 XMcgb vbp vbp rtg vdd sg13_hv_pmos w=8u l=1u ng=8 as=1.92p ad=1.92p ps=12.48u pd=12.48u ; XMcg's density at the loop current
-XMtbn vbp ngate tbs tbs sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of XMn1, so the stack runs at the loop current
+XMtbn vbp ngate tbs tbs sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one XMn1 unit, so the stack runs at the current of a unit
 XDiso11 tbs vdd vss isolbox w=5u l=8.28u
 XMtbp vss vss tbs tbs sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; copy of XMp1
 XCnwtbs tbs vss cparasitic c=15.8f
-XMsink servo rba vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps XMcg on, 2u so that the servo falls back from its start-up overshoot within the budget
-XCcomp servo vss cap_cmim w=14u l=14u ; dominant pole of the replica servo, start-up stays monotonic
+XMsink servo rba vss vss sg13_hv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; two quad currents, keeps XMcg on and sets the pole at rta
+XCcomp servo vss cap_cmim w=60u l=60u ; dominant pole of the replica servo, grown with the twelve quad copies
 
 * copy the current to the outputs
 XMout1 ib1 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; L=4u, so the copies move 2.4% from 1.0 V to 2.8 V
@@ -153,7 +307,7 @@ XMout8 ib8 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u
 * still sits near the two thresholds, where a lone nmos would already conduct.
 XMpreset start en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpullup start start_n vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 2 uA, half the lowest loop current (4 uA at ss_cold, code 0)
-XMsense sensed ngate senses senses sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of XMn1, idle once start is low
+XMsense sensed ngate senses senses sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one XMn1 unit, idle once start is low
 XDiso7 senses vdd vss isolbox w=5u l=8.28u
 XMsensep vss vss senses senses sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; copy of XMp1
 XCnwsenses senses vss cparasitic c=15.8f
@@ -161,7 +315,7 @@ XMsensec start vcasc sensed sensed sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.3
 XDiso8 sensed vdd vss isolbox w=5u l=8.28u
 XMinvp start_n start vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMinvn start_n start vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMkick pgate start kick vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L limits the kick current
+XMkick pgate start kick vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long L limits the kick current, four times the width for the four loop units on pgate
 XMkicken kick en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Couple start to vdd and start_n to vss so that a supply ramp with en already high powers
