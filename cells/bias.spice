@@ -13,7 +13,7 @@
 * at code 0 about half that at code 7 over a span of 0.57 in ln. With t2 high a shunt of 5.83
 * r4 therefore lies across the whole string, and the segments hold every code step near a
 * constant ratio of the cutoff (7.3 to 9.7%, fitted to the cutoff's own slope against R).
-.param r4=12.94k
+.param r4=12.72k
 .param ron=35
 .param ronshunt=175
 .param rsheet=260

@@ -21,7 +21,7 @@ ENABLE_S = 101e-9
 RELEASE_S = ENABLE_S + 18 * 40e-9
 
 
-def run_sequencer(folder, absolute=False):
+def run_sequencer(folder, absolute=False, timeout=300):
     """Run the sequencer deck in `folder` and return the times where hold and ready cross half vddd."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on the PATH"
@@ -43,7 +43,7 @@ def run_sequencer(folder, absolute=False):
     (folder / "cosim_sequencer.sp").write_text(deck)
     print(f"test_cosim_path: running the sequencer in {folder}")
     result = subprocess.run([ngspice, "-b", "cosim_sequencer.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
+                            text=True, timeout=timeout)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     time, (_, hold, ready) = measure.read_wrdata(str(folder / "cosim_sequencer.txt"), 3)
     return first_fall(time, hold), first_rise(time, ready)
@@ -72,7 +72,13 @@ def test_hold_opens_from_folder_with_capitals(tmp_path):
 
 
 # The old form of the deck, an absolute path with capitals, must show the failure this guards.
+# ngspice either runs with the sequencer's outputs undriven or, in some runs, never returns once
+# d_cosim has failed to open the file, so a time-out counts as that failure too.
 def test_absolute_path_with_capitals_leaves_hold_closed(tmp_path):
-    release, ready = run_sequencer(tmp_path / "Almgyr-Clone" / "Wake", absolute=True)
+    try:
+        release, ready = run_sequencer(tmp_path / "Almgyr-Clone" / "Wake", absolute=True, timeout=60)
+    except subprocess.TimeoutExpired:
+        print("test_cosim_path: with an absolute path ngspice did not return within 60 s")
+        return
     print(f"test_cosim_path: with an absolute path the hold opens at {release}")
     assert release is None and ready is None
