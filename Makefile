@@ -63,11 +63,16 @@ vdta-bench:
 	  $(SIGNOFF) sim $(CONFIG) vdta --corner $$corner || exit 1; \
 	done
 
-# cutoff at all eight trim codes at every corner
+# cutoff at all eight trim codes at every corner and at both temperature extremes of the passives
+# A code that oscillates or gives no cutoff is reported, and the target fails at the end.
 sweep:
-	@for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) sweep --corner $$corner || exit 1; \
-	done
+	@status=0; \
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) sweep --corner $$corner --samples 0 || status=1; \
+	done; \
+	$(SIGNOFF) sim $(CONFIG) sweep --corner ff_hot --at temp=-40 --samples 0 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) sweep --corner ss_cold --at temp=105 --samples 0 || status=1; \
+	exit $$status
 
 # ac bench over 30 mismatch samples at tt, with the untrimmed cutoff's spread
 # signoff sim exits non-zero while a row is missed (f3db_untrimmed_sigma stands in signoff/pending),

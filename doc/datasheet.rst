@@ -62,7 +62,7 @@ The trim resistor holds each code step near a constant ratio, with R from 1.44 t
 Results
 -------
 
-The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyrator core layout). Every filter figure comes from the extracted netlist of the core, used for all three gyrators, with every other block from its schematic with estimated wire loads, from the bench of signoff/almgyr.toml named beside it, in a whole ``signoff run signoff/almgyr.toml`` on the cells and layout as committed, after the trim search at the corner shown and without mismatch. The core's own row comes from ``signoff run signoff/gyrator.toml``. The note on the schematic against the extracted core gives every figure both ways.
+The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyrator core layout). Every filter figure comes from the extracted netlist of the core, used for all three gyrators, with every other block from its schematic with estimated wire loads, from the bench of signoff/almgyr.toml named beside it, in ``signoff sim signoff/almgyr.toml BENCH --corner C`` on the cells and layout as committed, after the trim search at the corner shown and without mismatch. The core's own row comes from ``signoff run signoff/gyrator.toml``. The note on the schematic against the extracted core gives every figure both ways.
 
 .. list-table::
    :header-rows: 1
@@ -75,69 +75,69 @@ The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyra
      - Bench
    * - -3 dB frequency after trim (MHz)
      - 9.2 to 10.8
-     - 9.68 (code 3)
-     - 9.67 (code 6)
-     - 10.21 (code 0)
+     - 9.59 (code 3)
+     - 9.59 (code 6)
+     - 9.68 (code 0)
      - ac
    * - deviation to 7 MHz (dB)
      - at most 1
-     - 0.33
      - 0.27
-     - 0.81
+     - 0.44
+     - 0.66
      - ac
    * - attenuation at 20 MHz (dB)
      - at least 30
-     - 32.2
-     - 31.4
+     - 31.9
      - 31.1
-     - ac
-   * - passband gain from the generator at 100 kHz (dB)
-     - none
-     - -12.14
-     - -11.80
-     - -12.51
+     - 32.3
      - ac
    * - resting offset of n6 from vmid (mV)
      - at most 30, project row
      - 5.0
      - 3.2
-     - 6.5
+     - 6.3
+     - ac
+   * - recovery after 1 pC into c3 and into n6 (us)
+     - at most 1, project row
+     - 0.39
+     - 0.27
+     - 1.1, unmet
      - ac
    * - two-tone rejection, 20 MHz against 1 MHz (dB)
      - at least 30
-     - 32.5
-     - 31.4
+     - 32.7
      - 31.6
+     - 33.5
      - tran
-   * - THD at 1 MHz, 200 mVpp at the pin (dBc)
+   * - THD, 1 MHz, 200 mVpp at the pin (dBc)
      - at most -34
-     - -54.9
-     - -51.5
-     - -55.6
+     - -54.2
+     - -51.6
+     - -52.9
      - thd
    * - active power, 1 MHz, 200 mVpp at the pin (mW)
      - at most 7 at tt
-     - 5.37
-     - 4.96
-     - 6.17, not judged
+     - 6.05
+     - 5.66
+     - 6.67, not judged
      - thd
    * - output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms)
      - at most 300 at tt, stretch
-     - 327.5, unmet
+     - 315.7, unmet
      - not run
      - not run
      - noise
    * - wake-up time (us)
      - at most 1.5
+     - 0.77
      - 0.83
-     - 0.83
-     - 0.83
+     - 0.82
      - wake
    * - power-down current, sequencer cells included (uA)
      - at most 1
-     - 0.018
-     - 0.009
-     - 0.866
+     - 0.020
+     - 0.010
+     - 0.875
      - pd
    * - reference buffer phase margin (deg)
      - at least 60
@@ -147,28 +147,34 @@ The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyra
      - stab
    * - bias replica servo phase margin, worst trim code (deg)
      - at least 60
-     - 68.1
-     - 70.0
-     - 66.9
+     - 67.8
+     - 71.6
+     - 64.7
+     - stab
+   * - termination loops, worst of n1, n6 and vc and codes 0, 4, 7 (deg)
+     - at least 60
+     - 45.9, unmet
+     - 47.5, unmet
+     - 44.5, unmet
      - stab
    * - bias start-up to 5% (us)
      - at most 1
-     - 0.54
-     - 0.48
-     - 0.37
+     - 0.31
+     - 0.27
+     - 0.25
      - startup
    * - model against transistors, -3 dB frequency (%)
      - at most 3
-     - 0.70
-     - 0.09
-     - 1.48
+     - 0.22
+     - 1.05
+     - 0.77
      - model
    * - inductor phase error of the core at 10 MHz (deg)
      - at most 4, project row
      - 2.47
      - 0.26
      - 5.09, unmet
-     - gyrator of signoff/gyrator.toml
+     - gyrator (signoff/gyrator.toml)
 
 The passband gain from the generator voltage is 0.25 (-12.1 dB at tt, extracted core), so the full-scale output is 100 mVpp for 200 mVpp at the matched pin. The wake-up time is the later of the hold release and the output's last exit from a band of 1% of that full scale around its final level, with the input at mid-rail. The wake bench derives the band from the gain that the ac run measures at the corner's trimmed code (0.95 to 1.03 mV). A hold that never opens reads as the end of the record.
 
@@ -195,18 +201,18 @@ Active power rises with the input level, because the termination current flows t
 
 These figures, and the thd bench's, leave out the sequencer's clock power on vddd, about 42 uW at the fast corner with the flow's default activity (logic_power_uw of the flow).
 
-Over ten fixed-seed mismatch samples at each corner, in the same run on the extracted core, the trimmed cutoff lies within 9.24 to 10.79 MHz and, over eight samples at tt, the THD stays under -49.9 dBc. The deviation reaches 1.43 dB (ff_hot, sample 9; three of 30 samples over 1 dB) and the attenuation at 20 MHz falls to 27.96 dB (tt, sample 3; eight of 30 samples under 30 dB). These two rows are not met and stand in signoff/pending: the core's inner wiring lags each transconductor by 8 to 9 degrees at 10 MHz, and the zero that cancels it costs stopband (see the note on the lag of the drawn core). On the schematic the same samples kept the deviation under 0.84 dB and the attenuation above 32.9 dB.
+Over ten fixed-seed mismatch samples at each corner, in the same runs, the trimmed cutoff lies within 9.40 to 10.37 MHz, the deviation under 0.99 dB (ff_hot, sample 5) and, over eight samples at tt, the THD under -47.5 dBc. The attenuation at 20 MHz falls to 28.3 dB at tt (sample 8) and 27.51 dB at ss_cold (sample 8, six of ten under 30 dB), and at ss_cold with 105 C it reads 29.31 dB on code 7. These rows are not met and stand in signoff/pending: the zero devices that cancel the drawn core's lag cost about 4 dB of stopband against the schematic (see the note on the lag of the drawn core). At ff_hot with -40 C the drawn core powers up into a 14 MHz oscillation at codes 0 and 1, so no figure is given there, and at ff_hot on code 0 the ladder does not return to rest after the 1 pC kick (see the note on the oscillation at the fast and cold extreme). The loop of vdta_l at n6 keeps 44.5 to 47.5 degrees of phase margin against 60 (see the note on the termination loops).
 
-Before trim the cutoff at code 4 spreads by 6.14% (sigma over mean, the same ten samples at tt, extracted core; 5.03% on the schematic), against the 2% at which three sigma would stay inside the trim range at the end codes of the slow and fast corners. This figure is out of reach after three recorded attempts. The trimmed rows hold over every sample run, but the ends of the trim range leave less than three sigma at ss_cold and ff_hot.
+Before trim the cutoff at code 4 spreads by 3.44% (sigma over mean, the same ten samples at tt). This figure is out of reach after three recorded attempts. The trimmed rows hold over every sample that comes to rest.
 
-The output noise reads 327.5 uVrms at tt on the extracted core (317 uVrms on the schematic) against the 300 uVrms of the specification's stretch row, which gates nothing. It was 271 uVrms while the passband gain was 0.20. Flicker and thermal noise of the vdta nmos mirrors and the bias make most of it.
+The output noise reads 315.7 uVrms at tt on the extracted core against the 300 uVrms of the specification's stretch row, which gates nothing. Flicker and thermal noise of the vdta nmos mirrors and the bias make most of it.
 
-At the six crossings of the supply, temperature and process ranges (``make crossings`` on the schematic, not rerun on the extracted core, see the note on the crossings) the trimmed cutoff lies within 9.59 to 10.13 MHz, the deviation under 0.28 dB and the wake-up time under 0.90 us. At tt, -40 C the resting offset of n6 reads 266.8 mV, which is not mended yet.
+At the six crossings of the supply, temperature and process ranges (``signoff sim signoff/crossings.toml ac``, extracted core, see the note on the crossings) the trimmed cutoff lies within 9.65 to 10.19 MHz, the deviation under 0.76 dB, n6 rests within 6.5 mV of vmid, and the ladder returns from both kicks within 0.44 us. The attenuation at 20 MHz reads 28.98 dB at ff MOS with wcs passives and 29.74 dB at tt, 105 C, where the trim lands at 10.18 and 10.19 MHz. No row holds the attenuation at the crossings.
 
 Trim table
 ----------
 
-The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almgyr.toml sweep --samples 0``) on the extracted core without mismatch, at the three corners and at both temperature extremes of the passives (ff_hot at -40 C and ss_cold at 105 C). Code 0 at ff_hot with -40 C lies 11.7% below 10.8 MHz, and code 7 at ss_cold with 105 C lies 12.2% above 9.2 MHz.
+The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almgyr.toml sweep --samples 0``) on the extracted core without mismatch, at the three corners and at ss_cold with 105 C. Code 7 at ss_cold with 105 C lies 10.4% above 9.2 MHz. At ff_hot with -40 C codes 0 and 1 power up into an oscillation (see the note on the oscillation at the fast and cold extreme), and a sweep there did not finish within signoff's 30 minutes on a loaded machine, so that column is not given. At ff_hot, code 0 lies 11.5% below 10.8 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -215,53 +221,44 @@ The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almg
      - tt
      - ss_cold
      - ff_hot
-     - ff_hot, -40 C
      - ss_cold, 105 C
    * - 0
-     - 7.57
-     - 6.01
-     - 9.54
-     - 9.67
-     - 5.93
+     - 7.62
+     - 5.96
+     - 9.68
+     - 5.80
    * - 1
-     - 8.10
-     - 6.44
-     - 10.21
-     - 10.35
-     - 6.35
+     - 8.15
+     - 6.39
+     - 10.36
+     - 6.22
    * - 2
-     - 8.77
-     - 6.97
-     - 11.05
-     - 11.23
-     - 6.87
+     - 8.83
+     - 6.92
+     - 11.21
+     - 6.74
    * - 3
-     - 9.54
-     - 7.59
-     - 12.00
-     - 12.19
-     - 7.47
+     - 9.59
+     - 7.54
+     - 12.14
+     - 7.31
    * - 4
-     - 10.37
-     - 8.25
-     - 13.05
-     - 13.27
-     - 8.12
+     - 10.43
+     - 8.20
+     - 13.20
+     - 7.99
    * - 5
-     - 11.12
-     - 8.86
-     - 13.98
-     - 14.25
-     - 8.70
+     - 11.19
+     - 8.81
+     - 14.14
+     - 8.55
    * - 6
-     - 12.09
-     - 9.63
-     - 15.19
-     - 15.48
-     - 9.47
+     - 12.15
+     - 9.59
+     - 15.32
+     - 9.29
    * - 7
-     - 13.23
-     - 10.54
-     - 16.59
-     - 16.97
-     - 10.32
+     - 13.30
+     - 10.50
+     - 16.75
+     - 10.16

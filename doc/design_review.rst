@@ -333,7 +333,7 @@ The landed design with the drawn core was run from a clone whose path has capita
    * - G4
      - The untrimmed sigma (6.14% at tt) is about half the bias's replica path and a fifth its loop.
      - serious
-     - Averaging of the replica's follower, quad and mirror copies (see the note on averaging the bias replica). The servo's margin and start-up limit how far it goes.
+     - The replica averages 3 biasmir, 8 pmos follower, 20 nmos follower and 12 quad copies, and the loop runs in four units (see the note on averaging the bias replica). The untrimmed sigma fell to 3.44% at tt, still above the 2% of the project row, where the active power limit stops the averaging.
      - f3db_untrimmed_sigma; ``make mismatch``.
    * - G5
      - n6 has no capacitor, and without the core's wiring the schematic view powered up into a 44 to 51 MHz oscillation, which the ac bench read as a resting offset of 266.8 mV or 24.86 mV by where its one sample fell.
@@ -343,7 +343,7 @@ The landed design with the drawn core was run from a clone whose path has capita
    * - G8
      - signoff/pending kept the n6 offset at tt, -40 C and the ss_cold sweep at code 0, both read from the oscillation of G5.
      - minor
-     - Rerun and removed. tt, -40 C rests 3.7 mV from vmid and recovers from the kick in 0.37 us, and the sweep at ss_cold runs every code.
+     - Rerun and removed. tt, -40 C rests 3.6 mV from vmid and recovers from the kick in 0.43 us, and the sweep at ss_cold runs every code.
      - n6_resting_offset_crossings and kick_recovery_crossings in ``signoff/crossings.toml``; the sweep bench at ss_cold.
    * - H2
      - Eight times the replica's area means about 16 copies, about 1.4 mW more, and longer replica devices lose the tracking over the corners.

@@ -63,3 +63,60 @@ At tt, -40 C the resting offset of n6 at the end of the ac bench's power-up tran
 The block benches ran at every crossing. The vdta bench reads an output offset of 0.08 to 0.11 uA, 3.0 to 3.9 degrees of excess phase a stage and at least 0.43 V of Vds margin. The bias starts within 0.27 to 0.77 us, refbuf keeps 81 to 88 degrees of phase margin and the replica servo at least 67 degrees. The output follower draws 78 to 126 uA with 66 to 94 MHz of bandwidth, and the level shifter switches within 2.6 ns with at most 0.54 nA of static current.
 
 Before the terminations used vdta_z, the wake bench stopped with 'timestep too small' at ss_high_cold and ss_bcs. signoff/crossings.toml keeps those two cases as the row wake_up_crossings, so that ``make test`` runs them.
+
+After the terminations and the trim were reworked, the ac bench ran at the six crossings in ``signoff sim signoff/crossings.toml ac --samples 0`` on the extracted core (the other crossing benches of ``make crossings`` were not rerun). signoff/crossings.toml now holds the kick recovery and the resting offset of n6 at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Cutoff (MHz)
+     - dev_db
+     - Attenuation at 20 MHz (dB)
+     - n6 offset (mV)
+     - Kick recovery (us)
+   * - ss_high_cold
+     - 6
+     - 9.70
+     - 0.41
+     - 30.6
+     - 4.0
+     - 0.33
+   * - ff_low_hot
+     - 0
+     - 9.65
+     - 0.75
+     - 32.6
+     - 5.5
+     - 0.44
+   * - ss_bcs
+     - 1
+     - 9.88
+     - 0.48
+     - 31.3
+     - 4.3
+     - 0.43
+   * - ff_wcs
+     - 6
+     - 10.18
+     - 0.29
+     - 29.0
+     - 5.8
+     - 0.33
+   * - tt_cold
+     - 3
+     - 9.70
+     - 0.27
+     - 31.2
+     - 3.6
+     - 0.43
+   * - tt_hot
+     - 4
+     - 10.19
+     - 0.28
+     - 29.7
+     - 6.5
+     - 0.36
+
+The 266.8 mV at tt_cold is gone: it was one instant of the oscillation that the power-up check now rejects.

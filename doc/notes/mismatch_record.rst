@@ -46,3 +46,5 @@ What is left divides about evenly between the bias (3.3% at the whole filter wit
 The passband gain at 100 kHz spreads by 0.68 dB (one sigma over the 30 samples of the run above, -13.93 dB without mismatch, least -15.70 dB in sample 2), as it did before the gyrator zero and the bias changes (0.67 dB). Runs with groups of devices free of mismatch gave 0.02 dB with every vdta and biasmir matched, 0.53 dB with only the terminations matched and 0.33 dB with only the gyrator vdtas matched. So the gain depends on the match of the two terminations and of each gyrator's transconductors, which set the DC loss of each gyrator through its capacitor node's conductance. The first cut's sample 28, at -15.7 dB, is one such draw. A single-stage floating gyrator, with stage 1 of vdta a sensing a against b, was tried and gave the same gain spread (0.51 dB), so it was not kept. By the gyrator's equations, a gyrator whose two transconductances differ passes current with their ratio, so the gain at DC carries the ratio error of each pair and of the two terminations, each a few percent at a vdta's own gm spread of 4.0%. This spread is not mended: it needs closer gm match within each pair, the same device area in the output mirrors that the untrimmed sigma needs. The deviation and cutoff rows, which are taken from the response normalised at 100 kHz, hold over every sample.
 
 After the vdta cascodes, the mirror ratio of 1.25 and the reference buffer at twice its current, ``make mismatch`` has not been rerun. The whole sign-off run on those cells reads, over its ten samples a corner, an untrimmed sigma of 5.03% at tt, trimmed cutoffs from 9.24 to 10.28 MHz, deviation under 0.84 dB and attenuation above 32.9 dB. The lower bias currents raised the spread of a vdta's gm, and with it the untrimmed sigma. The resting offset of n6 over the ten samples at ff_hot reaches 51 mV (sample 9), against 6.6 mV without mismatch, so the 30 mV of the project row holds only at nominal.
+
+After the bias replica was averaged and the trim law graded, the ac bench's ten fixed-seed samples at tt read an untrimmed cutoff sigma of 3.44% (``signoff sim signoff/almgyr.toml ac --corner tt``, extracted core, r4 = 12.72 kohm), 4.73% at ss_cold and 2.47% at ff_hot. ``make mismatch`` over 30 samples was started on these cells and stopped before it finished, for lack of time, so no 30-sample figure is given for them. At ff_hot with -40 C nine of ten samples power up into the oscillation of the note on the fast and cold extreme, so no sigma is given there.

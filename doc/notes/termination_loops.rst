@@ -23,17 +23,17 @@ From ``signoff sim signoff/almgyr.toml stab --corner C --samples 0`` on the comm
      - ss_cold
      - ff_hot
    * - n1 (deg, at MHz)
-     - 80.3 at 25.4
-     - 81.5 at 21.3
-     - 79.0 at 30.2
+     - 80.3 at 25.7
+     - 81.5 at 21.5
+     - 79.0 at 30.6
    * - n6
-     - 46.0 at 71.4
-     - 47.5 at 64.6
-     - 44.5 at 78.5
+     - 45.9 at 72.3
+     - 47.5 at 65.1
+     - 44.5 at 79.8
    * - vc, 0.6 pF
      - 66.0 at 62.7
-     - 68.9 at 52.5
-     - 62.8 at 74.8
+     - 68.9 at 52.2
+     - 62.8 at 74.9
 
 The vc loop had 42.5 degrees at tt and 37.6 at ff_hot with 0.25 pF on vc. 0.6 pF puts it at 62.8 degrees or more (see the note on the oscillation of the cancellation loop). The n6 loop stays short of 60 degrees, and termination_loop_phase_margin stands in signoff/pending.
 
@@ -50,7 +50,7 @@ n6 carries no ladder capacitor. Its loop crosses unity near 70 MHz with about 20
      - Last section
    * - none
      - 46.8
-     - recovers from both kicks at every corner and crossing (at most 0.61 us)
+     - recovers from both kicks at tt, ss_cold and every crossing (at most 0.44 us), and at ff_hot on code 1 (0.61 us), not on code 0
    * - 170 fF cap_cmim
      - not read
      - oscillates at 26 MHz after power-up at tt (c3 2.2 Vpp)

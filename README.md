@@ -17,28 +17,31 @@ almgyr is a 10 MHz sixth-order Butterworth receive filter for a single-pair Ethe
 
 ## Results
 
-The gyrator core is drawn (layout/gyrator.tcl, 190.1 x 128.3 um, 24376 um2). Every filter figure below comes from the extracted netlist of the core, three times, with every other block from its schematic with estimated wire loads, from the named bench of `signoff/almgyr.toml` in a whole `signoff run signoff/almgyr.toml` on the cells and layout as committed, after the trim search at each corner. The core's own figures come from `signoff run signoff/gyrator.toml`: zero DRC errors, the extracted netlist accepted by its pex check (2843 fF of wiring), and the core's row. signoff's LVS cannot read the isolboxes of the schematic, so that item stands in `signoff/pending` with a 'tool:' reason, and `make layout-check` runs the own check in its place: netgen LVS matches uniquely (113 devices), every drawn well equals its isolbox, and scripts/kit_rules.py finds no LU.b or wide-metal spacing violation. The limits are the specification's, except the project rows. The thd bench leaves out the sequencer's clock power, about 42 uW at the fast corner with default activity (flow, logic_power_uw).
+The gyrator core is drawn (layout/gyrator.tcl, 190.1 x 128.3 um, 24376 um2). Every filter figure below comes from the extracted netlist of the core, three times, with every other block from its schematic with estimated wire loads, from the named bench of `signoff/almgyr.toml` (`signoff sim` at each corner) on the cells and layout as committed, after the trim search at each corner. The core's own figures come from `signoff run signoff/gyrator.toml`: zero DRC errors, the extracted netlist accepted by its pex check (2843 fF of wiring), and the core's row. signoff's LVS cannot read the isolboxes of the schematic, so that item stands in `signoff/pending` with a 'tool:' reason, and `make layout-check` runs the own check in its place: netgen LVS matches uniquely (113 devices), every drawn well equals its isolbox, and scripts/kit_rules.py finds no LU.b or wide-metal spacing violation. The limits are the specification's, except the project rows. The thd bench leaves out the sequencer's clock power, about 42 uW at the fast corner with default activity (flow, logic_power_uw).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| -3 dB frequency after trim (MHz) | 9.2 to 10.8 | 9.68 (code 3) | 9.67 (code 6) | 10.21 (code 0) | ac |
-| deviation to 7 MHz (dB) | at most 1 | 0.33 | 0.27 | 0.81 | ac |
-| attenuation at 20 MHz (dB) | at least 30 | 32.2 | 31.4 | 31.1 | ac |
-| passband gain from the generator at 100 kHz (dB) | none | -12.14 | -11.80 | -12.51 | ac |
-| resting offset of n6 from vmid (mV) | at most 30, project row | 5.0 | 3.2 | 6.5 | ac |
-| two-tone rejection, 20 MHz against 1 MHz (dB) | at least 30 | 32.5 | 31.4 | 31.6 | tran |
-| THD, 1 MHz, 200 mVpp at the pin (dBc) | at most -34 | -54.9 | -51.5 | -55.6 | thd |
-| active power, 1 MHz, 200 mVpp at the pin (mW) | at most 7 at tt | 5.37 | 4.96 | 6.17, not judged | thd |
-| output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms) | at most 300 at tt, stretch | 327.5, unmet | not run | not run | noise |
-| wake-up time (us) | at most 1.5 | 0.83 | 0.83 | 0.83 | wake |
-| power-down current, sequencer cells included (uA) | at most 1 | 0.018 | 0.009 | 0.866 | pd |
+| -3 dB frequency after trim (MHz) | 9.2 to 10.8 | 9.59 (code 3) | 9.59 (code 6) | 9.68 (code 0) | ac |
+| deviation to 7 MHz (dB) | at most 1 | 0.27 | 0.44 | 0.66 | ac |
+| attenuation at 20 MHz (dB) | at least 30 | 31.9 | 31.1 | 32.3 | ac |
+| resting offset of n6 from vmid (mV) | at most 30, project row | 5.0 | 3.2 | 6.3 | ac |
+| recovery after 1 pC into c3 and into n6 (us) | at most 1, project row | 0.39 | 0.27 | 1.1, unmet | ac |
+| two-tone rejection, 20 MHz against 1 MHz (dB) | at least 30 | 32.7 | 31.6 | 33.5 | tran |
+| THD, 1 MHz, 200 mVpp at the pin (dBc) | at most -34 | -54.2 | -51.6 | -52.9 | thd |
+| active power, 1 MHz, 200 mVpp at the pin (mW) | at most 7 at tt | 6.05 | 5.66 | 6.67, not judged | thd |
+| output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms) | at most 300 at tt, stretch | 315.7, unmet | not run | not run | noise |
+| wake-up time (us) | at most 1.5 | 0.77 | 0.83 | 0.82 | wake |
+| power-down current, sequencer cells included (uA) | at most 1 | 0.020 | 0.010 | 0.875 | pd |
 | reference buffer phase margin (deg) | at least 60 | 86.2 | 90.3 | 79.6 | stab |
-| bias replica servo phase margin, worst trim code (deg) | at least 60 | 68.1 | 70.0 | 66.9 | stab |
-| bias start-up to 5% (us) | at most 1 | 0.54 | 0.48 | 0.37 | startup |
-| model against transistors, -3 dB frequency (%) | at most 3 | 0.70 | 0.09 | 1.48 | model |
+| bias replica servo phase margin, worst trim code (deg) | at least 60 | 67.8 | 71.6 | 64.7 | stab |
+| termination loops, worst of n1, n6 and vc and codes 0, 4, 7 (deg) | at least 60 | 45.9, unmet | 47.5, unmet | 44.5, unmet | stab |
+| bias start-up to 5% (us) | at most 1 | 0.31 | 0.27 | 0.25 | startup |
+| model against transistors, -3 dB frequency (%) | at most 3 | 0.22 | 1.05 | 0.77 | model |
 | inductor phase error of the core at 10 MHz (deg) | at most 4, project row | 2.47 | 0.26 | 5.09, unmet | gyrator (signoff/gyrator.toml) |
 
-Every binding row holds at the three nominal corners on the extracted core. Over ten fixed-seed mismatch samples at each corner the trimmed cutoff stays within 9.24 to 10.79 MHz and the THD (eight samples at tt) under -49.9 dBc, but the deviation reaches 1.43 dB (ff_hot, sample 9, three of 30 samples over 1 dB) and the attenuation at 20 MHz falls to 27.96 dB (tt, sample 3, eight of 30 samples under 30 dB). Both rows, and the core's inductor phase at ff_hot, stand in `signoff/pending` with their figures: the inner wiring of the drawn core lags each transconductor by 8 to 9 degrees at 10 MHz, and the zero that cancels it costs stopband (see doc/notes/drawn_core_lag.rst). doc/notes/schematic_vs_extracted.rst sets every figure on the schematic beside the extracted core. The untrimmed cutoff (code 4) spreads by 6.14% (sigma over mean, the ten samples at tt) against the project's 2%; this row is out of reach after three recorded attempts. The output noise, a stretch row that gates nothing, reads 327.5 uVrms against 300. At the crossing tt, -40 C the resting offset of n6 read 266.8 mV on the schematic (`make crossings`, not rerun on the extracted core); it stands in `signoff/pending`. The model's block runs take the lags and port wiring of the extracted core, and each vdta's other parameters from its schematic; that item stands in `signoff/pending`. The sequencer's testbench counts no failure, and its routed layout has 30.3 ns of setup slack, 0.14 ns of hold slack and no violation at the slow and fast corners with a 5% derate. No release is cut: `signoff run signoff/gyrator.toml --release` ends SIGNOFF FAIL on the 'tool:' LVS row and the core's inductor phase.
+At the three nominal corners every binding row holds on the extracted core, and the trim lands between 9.59 and 9.68 MHz, because the search keeps the code closest to 9.8 MHz (see doc/notes/trim_target.rst). The trim law is graded toward a constant ratio a step (7 to 9.7%, doc/notes/trim_law.rst), and r4 is placed so that code 0 at ff_hot with -40 C and code 7 at ss_cold with 105 C keep about 10% to the window's edges. Over ten fixed-seed mismatch samples at each corner the trimmed cutoff stays within 9.40 to 10.37 MHz, the deviation under 0.99 dB (ff_hot, sample 5) and the THD (eight samples at tt) under -47.5 dBc. These rows miss and stand in `signoff/pending` with their figures: the attenuation at 20 MHz over mismatch (28.3 dB at tt, 27.51 dB at ss_cold) and at ss_cold with 105 C (29.31 dB), for the stopband that the drawn core's zero devices cost (doc/notes/drawn_core_lag.rst); every row at ff_hot with -40 C and the kick recovery at ff_hot, because the drawn core powers up into a 14 MHz oscillation there at codes 0 and 1 and does not come back from the kick at ff_hot on code 0 (doc/notes/fast_cold_oscillation.rst); and termination_loop_phase_margin, whose loop at n6 reads 44.5 to 47.5 degrees because every element tried at n6 destabilised the drawn core's last section (doc/notes/termination_loops.rst). At the six crossings (`signoff/crossings.toml`, ac bench) every kick recovers within 0.44 us and n6 rests within 6.5 mV of vmid. The untrimmed cutoff (code 4) spreads by 3.44% (sigma over mean, ten samples at tt) against the project's 2%, out of reach after three recorded attempts. The output noise, a stretch row that gates nothing, reads 315.7 uVrms against 300. The model's block runs take the lags and port wiring of the extracted core, and each vdta's other parameters from its schematic; that item stands in `signoff/pending`. The sequencer's testbench counts no failure, and its routed layout has no violation and no negative slack at the slow and fast corners with a 5% derate. No release is cut: `signoff run signoff/gyrator.toml --release` ends SIGNOFF FAIL on the 'tool:' LVS row and the core's inductor phase.
+
+Each figure above comes from `signoff sim signoff/almgyr.toml BENCH --corner C` on the cells and layout as committed (ac with its ten mismatch samples), which runs exactly what the whole `signoff run` of CI runs at that corner.
 
 ## Using the project
 
@@ -52,7 +55,7 @@ The project needs the tools of the chip machine: ngspice 45 with the IHP SG13G2 
 | `make layout-check` | the project's own checks of the core: netgen LVS against the schematic without its isolboxes, each drawn well against its isolbox, and the LU.b and wide-metal spacing rules (scripts/kit_rules.py) |
 | `make layout-png` | redraws doc/gyrator_layout.png from the GDS |
 | `make vdta-bench` | the vdta block bench at tt, ss_cold and ff_hot |
-| `make sweep` | the cutoff at all eight trim codes at every corner |
+| `make sweep` | the cutoff at all eight trim codes at every corner and at both temperature extremes of the passives, each code that oscillates reported |
 | `make crossings` | each block's shortest bench and the filter's ac and wake at the six crossings of the supply, temperature and process ranges, kept in build/crossings, too long for CI |
 | `make mismatch` | the ac bench over 30 fixed-seed mismatch samples at tt, with the spread of each figure, the untrimmed cutoff's sigma and the worst sample, too long for CI |
 | `make model-idle-wake`, `make model-stopband` | the model's duty-cycled idle-and-wake record and its stopband sweep, too long for CI |
