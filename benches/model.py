@@ -155,12 +155,34 @@ def ladder_netlist(top_path, gyrator_path):
                     raise ModelError(f"{name}: the model takes a zero device only on a gyrator capacitor")
                 plates[others[0]] = touched[0]
 
+    # find the inner nodes of dampers: a resistor from a ladder node to a node of its own
+    dampers = {}
+    for name, nodes, cell, parameters in elements:
+        if cell == "rppd":
+            touched = [node for node in nodes[:2] if node in NODES]
+            others = [node for node in nodes[:2] if node not in NODES]
+            if len(touched) != 1 or others[0] == "vss" or others[0] in dampers or others[0] in plates:
+                raise ModelError(f"{name}: the model takes a resistor only from a ladder node to a damper's own node")
+            dampers[others[0]] = touched[0]
+
     def local(node):
         return {"vss": "0"}.get(node, node)
 
     for name, nodes, cell, parameters in elements:
         on_plate = [node for node in nodes if node in plates]
-        if cell in ("cap_cmim", "cparasitic"):
+        on_damper = [node for node in nodes if node in dampers]
+        if cell == "rppd":
+            touched = [node for node in nodes[:2] if node in NODES]
+            passives[touched[0]].append(" ".join([name] + [local(node) for node in nodes] + [cell] + parameters))
+        elif cell in ("cap_cmim", "cparasitic") and on_damper:
+            if sorted(nodes) != sorted([on_damper[0], "vss"]):
+                raise ModelError(f"{name}: unexpected capacitor on the damper node {on_damper[0]}")
+            passives[dampers[on_damper[0]]].append(" ".join([name, on_damper[0], "0", cell] + parameters))
+        elif cell == "sg13_hv_nmos" and nodes[0] == nodes[1] and sorted({nodes[0], nodes[2]}) in (
+                sorted([c, "vmid"]) for c in ("c1", "c2", "c3")):
+            # a diode clamp of a gyrator capacitor node to vmid stays off in use, so the linear model leaves it out
+            continue
+        elif cell in ("cap_cmim", "cparasitic"):
             touched = [node for node in nodes if node in NODES]
             if touched and on_plate:
                 passives[touched[0]].append(" ".join([name] + [local(node) for node in nodes] + [cell] + parameters))

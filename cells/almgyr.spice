@@ -39,20 +39,42 @@ Xg1 vdd vss n1 n3 c1 vmid ib_g1 en en_n bn_g1 gyrator
 Xg2 vdd vss n3 n5 c2 vmid ib_g2 en en_n bn_g2 gyrator
 Xg3 vdd vss n5 n6 c3 vmid ib_g3 en en_n bn_g3 gyrator
 XC1 n1 vss cap_cmim w=21.21u l=21.21u ; 0.82 pF less 53 fF of vdta terminals, switch and wire, less 89 fF of the drawn core
-XC3 n3 vss cap_cmim w=42.97u l=42.97u ; 3.07 pF less 45 fF, less 249 fF of two drawn cores
-XC5 n5 vss cap_cmim w=36.07u l=36.07u ; 2.25 pF less 45 fF, less 249 fF of two drawn cores
-XCg1 c1 cb1 cap_cmim w=35.94u l=35.94u ; 2.25 pF less 41 fF and 266 fF of the drawn core, 225 uH at 100 uS
+XC3 n3 vss cap_cmim w=44.03u l=44.03u ; 3.21 pF less 45 fF, less 249 fF of two drawn cores (3.07 pF of the ladder, raised 4.5% for the load at n6)
+XC5 n5 vss cap_cmim w=38.85u l=38.85u ; 2.56 pF less 45 fF, less 249 fF of two drawn cores (2.25 pF, raised 14%)
+XCg1 c1 cb1 cap_cmim w=35.03u l=35.03u ; 2.15 pF less 41 fF and 266 fF of the drawn core, 215 uH at 100 uS (2.25 pF, lowered 4.5%)
 XCg2 c2 cb2 cap_cmim w=42.87u l=42.87u ; 3.07 pF less 41 fF and 266 fF, 307 uH
-XCg3 c3 cb3 cap_cmim w=18.46u l=18.46u ; 0.82 pF less 41 fF and 266 fF, 82 uH
+XCg3 c3 cb3 cap_cmim w=27.29u l=27.29u ; 1.43 pF less 41 fF and 266 fF, 143 uH (0.82 pF, raised 75%)
+
+* The ladder's values are those of the Butterworth ladder retuned for what sits at n6: about
+* 210 fF of port wiring, terminals and switch, and the damper below. Each inductor's zero also
+* levels its capacitor's admittance off above 50 MHz. Left at the plain Butterworth values, these
+* cost about 2 dB at 20 MHz. A search over the capacitors with the whole filter, in AC runs from
+* the running state at tt, ff_hot and ss_cold with 105 C, took C3 and C5 up, Cg1 down and Cg3 up,
+* for a stopband that falls faster with the passband no further from the Butterworth curve.
 
 * cancel the gyrators' excess phase
 * Each gyrator capacitor returns to vss through an nmos in triode whose gate sits on its gyrator's
 * bias line, so the zero's RC moves with 1/gm of the bias diode. That follows the lag of the
 * vdta poles over corners and codes, where a poly resistor would move the wrong way. Each zero device is
 * about 3.0 ns at tt, code 4 (a 1u/1u device reads 30 kohm there), to cancel the lag of the drawn core.
-XMzero1 cb1 bn_g1 vss vss sg13_hv_nmos w=19.6u l=1u ng=2 as=4.41p ad=3.72p ps=25.9u pd=21.5u ; width in proportion to the drawn capacitor, so every zero has one time constant
+XMzero1 cb1 bn_g1 vss vss sg13_hv_nmos w=18.62u l=1u ng=2 as=4.19p ad=3.53p ps=24.92u pd=20.52u ; width in proportion to the drawn capacitor, so every zero has one time constant
 XMzero2 cb2 bn_g2 vss vss sg13_hv_nmos w=27.6u l=1u ng=2 as=6.21p ad=5.24p ps=36.2u pd=29.9u
-XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=5.2u l=1u ng=1 as=1.77p ad=1.77p ps=11.08u pd=11.08u
+XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=11.36u l=1u ng=2 as=2.27p ad=1.93p ps=15.26u pd=12.56u
+
+* hold the ladder out of its large-signal oscillation
+* A large disturbance (1 to 3 pC into n6, or a power-up without the hold) can throw the ladder into
+* a 15 to 18 MHz oscillation in which c1 to c3 swing by 2 to 3.5 V at the fast corner's low codes
+* with -40 C, while the resting state itself is damped as designed. A clamp pair from each gyrator
+* capacitor node to vmid takes that swing's energy from about 0.8 V on. In use c1 to c3 move by
+* at most 0.64 of the pin's signal, so the clamps stay far below their threshold. 10u over 5u held
+* the ladder with a 20 kohm damper at n6 but not with the 7 kohm one below (mismatch sample 10 at
+* ff_hot with -40 C), four times that width holds it.
+XMcu1 c1 c1 vmid vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 76 uA (ss, -40 C) to 0.49 mA (ff, -40 C) at 1.1 V above vmid, source at vmid
+XMcl1 vmid vmid c1 vss sg13_hv_nmos w=20u l=0.5u ng=2 as=5.3p ad=3.8p ps=31.06u pd=20.76u ; half the width, its source at c has less body effect
+XMcu2 c2 c2 vmid vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMcl2 vmid vmid c2 vss sg13_hv_nmos w=20u l=0.5u ng=2 as=5.3p ad=3.8p ps=31.06u pd=20.76u
+XMcu3 c3 c3 vmid vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMcl3 vmid vmid c3 vss sg13_hv_nmos w=20u l=0.5u ng=2 as=5.3p ad=3.8p ps=31.06u pd=20.76u
 
 * load termination
 Xmir_l vdd vss ib_l bn_l bnc_l bpc_l biasmir
@@ -61,6 +83,13 @@ XCw_mir_bn_l bn_l vss cparasitic c=5f
 XCw_mir_bnc_l bnc_l vss cparasitic c=5f
 XCw_mir_bpc_l bpc_l vss cparasitic c=5f
 Xvdta_l vdd vss vmid n6 n6 bn_l ib_l bnc_l bpc_l en en_n vdta_z
+* vdta_l closes its output on its own input at n6, which carries no ladder capacitor. With only
+* the node's 210 fF its loop crosses unity near 70 MHz, where vdta_l lags by about 44 degrees.
+* The damper puts 400 fF on the node up to about 57 MHz and no less than 7 kohm above it, so the
+* loop crosses unity at 30 to 45 MHz whether the core brings 161 fF of port wiring to n6 or none;
+* the ladder's values above take its stopband cost back.
+XRd6 n6 nd6 vss rppd w=1u l=27.1u b=0 ; 7 kohm, below the termination's 10 kohm, so the loop gain stays under one above the corner
+XCd6 nd6 vss cap_cmim w=16.33u l=16.33u ; 400 fF, its corner at 57 MHz
 
 * precharge switches
 Xh_n1 vdd vss n1 vret h hn holdsw

@@ -10,21 +10,23 @@
 * those of a one-unit loop. The string is 2u wide to keep the area, and so the mismatch, of the
 * one-unit string.
 * Binary segments alone change R by the same amount on every even step, which makes the step
-* at code 0 about half that at code 7 over a span of 0.57 in ln. With t2 high a shunt of 5.83
-* r4 therefore lies across the whole string, and the segments hold every code step near a
-* constant ratio of the cutoff (7.3 to 9.7%, fitted to the cutoff's own slope against R).
+* at code 0 about half that at code 7. With t2 high a shunt of 5.29 r4 therefore lies across
+* the whole string, and the segments hold every code step near a constant ratio of the cutoff
+* (7.2 to 9.6%, from the cutoff's slope of 0.86 against R in ln). R spans 0.686 in ln from code 0
+* to code 7, so the cutoff spans about 0.59: the spread over the corners and temperature
+* extremes with 10% left at each end code.
 .param r4=12.72k
 .param ron=35
 .param ronshunt=175
 .param rsheet=260
 .param rend=17.5
 .param wres=2u
-.param rbase={0.8701*r4-3*ron}
+.param rbase={0.8612*r4-3*ron}
 .param lbase={(rbase-2*rend)*(wres+0.012u)/rsheet}
-.param lseg0={(0.1101*r4-2*rend)*(wres+0.012u)/rsheet}
-.param lseg1={(0.2269*r4-2*rend)*(wres+0.012u)/rsheet}
-.param lseg2={(0.2325*r4-2*rend)*(wres+0.012u)/rsheet}
-.param lshunt={(5.8292*r4-ronshunt-2*rend)*(wres+0.012u)/rsheet}
+.param lseg0={(0.1152*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lseg1={(0.2486*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lseg2={(0.2457*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lshunt={(5.2883*r4-ronshunt-2*rend)*(wres+0.012u)/rsheet}
 
 * Every isolbox and every n-well of a bulk-at-source pmos has the size of the drawn device,
 * measured on the kit's Magic generators and checked clean with the kit's KLayout DRC. In um, an

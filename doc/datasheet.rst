@@ -57,7 +57,7 @@ The cutoff before trim spreads with the rppd and cap_cmim tolerances and the dev
 4. Reject the part when the -3 dB frequency at the kept code lies outside 9.2 to 10.8 MHz.
 5. Store the code and drive it on trim[2:0] before every wake-up. The code is registered on every clock edge and sets the bias resistor when the bias starts.
 
-The trim resistor holds each code step near a constant ratio, with R from 1.44 times R4 at code 0 to 0.757 times R4 at code 7 (see the note on the trim law). One step moves the cutoff by 7.0 to 9.7%, and the codes span 0.57 in ln.
+The trim resistor holds each code step near a constant ratio, with R from 1.47 times R4 at code 0 to 0.741 times R4 at code 7 (see the note on the trim law). One step moves the cutoff by 7.0 to 10.05% in the sweeps of the trim table, and the codes span about 0.59 in ln.
 
 Results
 -------
@@ -75,63 +75,63 @@ The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyra
      - Bench
    * - -3 dB frequency after trim (MHz)
      - 9.2 to 10.8
-     - 9.59 (code 3)
-     - 9.59 (code 6)
-     - 9.68 (code 0)
+     - 9.46 (code 3)
+     - 9.57 (code 6)
+     - 9.49 (code 0)
      - ac
    * - deviation to 7 MHz (dB)
      - at most 1
-     - 0.27
-     - 0.44
-     - 0.66
+     - 0.32
+     - 0.54
+     - 0.65
      - ac
    * - attenuation at 20 MHz (dB)
      - at least 30
-     - 31.9
-     - 31.1
-     - 32.3
+     - 37.2
+     - 35.1
+     - 39.5
      - ac
    * - resting offset of n6 from vmid (mV)
      - at most 30, project row
      - 5.0
      - 3.2
-     - 6.3
+     - 6.2
      - ac
    * - recovery after 1 pC into c3 and into n6 (us)
      - at most 1, project row
-     - 0.39
-     - 0.27
-     - 1.1, unmet
+     - 0.40
+     - 0.43
+     - 0.35
      - ac
    * - two-tone rejection, 20 MHz against 1 MHz (dB)
      - at least 30
-     - 32.7
-     - 31.6
-     - 33.5
+     - 38.1
+     - 35.5
+     - 40.7
      - tran
    * - THD, 1 MHz, 200 mVpp at the pin (dBc)
      - at most -34
      - -54.2
-     - -51.6
-     - -52.9
+     - -51.7
+     - -52.8
      - thd
    * - active power, 1 MHz, 200 mVpp at the pin (mW)
      - at most 7 at tt
-     - 6.05
-     - 5.66
-     - 6.67, not judged
+     - 6.04
+     - 5.75
+     - 6.56, not judged
      - thd
    * - output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms)
      - at most 300 at tt, stretch
-     - 315.7, unmet
+     - 315.9, unmet
      - not run
      - not run
      - noise
    * - wake-up time (us)
      - at most 1.5
+     - 0.78
      - 0.77
-     - 0.83
-     - 0.82
+     - 0.79
      - wake
    * - power-down current, sequencer cells included (uA)
      - at most 1
@@ -153,9 +153,9 @@ The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyra
      - stab
    * - termination loops, worst of n1, n6 and vc and codes 0, 4, 7 (deg)
      - at least 60
-     - 45.9, unmet
-     - 47.5, unmet
-     - 44.5, unmet
+     - 65.9
+     - 68.9
+     - 62.8
      - stab
    * - bias start-up to 5% (us)
      - at most 1
@@ -165,9 +165,9 @@ The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyra
      - startup
    * - model against transistors, -3 dB frequency (%)
      - at most 3
-     - 0.22
-     - 1.05
-     - 0.77
+     - 0.38
+     - 1.62
+     - 0.84
      - model
    * - inductor phase error of the core at 10 MHz (deg)
      - at most 4, project row
@@ -178,7 +178,7 @@ The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyra
 
 The passband gain from the generator voltage is 0.25 (-12.1 dB at tt, extracted core), so the full-scale output is 100 mVpp for 200 mVpp at the matched pin. The wake-up time is the later of the hold release and the output's last exit from a band of 1% of that full scale around its final level, with the input at mid-rail. The wake bench derives the band from the gain that the ac run measures at the corner's trimmed code (0.95 to 1.03 mV). A hold that never opens reads as the end of the record.
 
-Active power rises with the input level, because the termination current flows through refbuf. The power bench (``signoff sim signoff/almgyr.toml power --corner tt``) read, at 1 MHz and tt, on the schematic before the core was drawn (it was not rerun on the extracted core, whose thd bench reads 5.37 mW at 200 mVpp with the trim on code 3):
+Active power rises with the input level, because the termination current flows through refbuf. The power bench (``signoff sim signoff/almgyr.toml power --corner tt``) read, at 1 MHz and tt, on the schematic before the core was drawn (it was not rerun on the extracted core, whose thd bench reads 6.04 mW at 200 mVpp with the trim on code 3):
 
 .. list-table::
    :header-rows: 1
@@ -201,18 +201,18 @@ Active power rises with the input level, because the termination current flows t
 
 These figures, and the thd bench's, leave out the sequencer's clock power on vddd, about 42 uW at the fast corner with the flow's default activity (logic_power_uw of the flow).
 
-Over ten fixed-seed mismatch samples at each corner, in the same runs, the trimmed cutoff lies within 9.40 to 10.37 MHz, the deviation under 0.99 dB (ff_hot, sample 5) and, over eight samples at tt, the THD under -47.5 dBc. The attenuation at 20 MHz falls to 28.3 dB at tt (sample 8) and 27.51 dB at ss_cold (sample 8, six of ten under 30 dB), and at ss_cold with 105 C it reads 29.31 dB on code 7. These rows are not met and stand in signoff/pending: the zero devices that cancel the drawn core's lag cost about 4 dB of stopband against the schematic (see the note on the lag of the drawn core). At ff_hot with -40 C the drawn core powers up into a 14 MHz oscillation at codes 0 and 1, so no figure is given there, and at ff_hot on code 0 the ladder does not return to rest after the 1 pC kick (see the note on the oscillation at the fast and cold extreme). The loop of vdta_l at n6 keeps 44.5 to 47.5 degrees of phase margin against 60 (see the note on the termination loops).
+Over ten fixed-seed mismatch samples at each corner, in the same runs, and at ff_hot and tt with -40 C, every sample comes to rest and the trimmed cutoff lies within 9.38 to 10.79 MHz (10.79 at ff_hot with -40 C, sample 3, on code 0), the deviation under 0.98 dB (ff_hot, sample 3) and the attenuation at 20 MHz above 31.16 dB (ss_cold, sample 8). At the temperature extremes without mismatch, code 0 at ff_hot with -40 C reads 9.80 MHz, 0.40 dB and 36.45 dB, and code 7 at ss_cold with 105 C 10.19 MHz, 0.37 dB and 32.85 dB. Clamps of the gyrator capacitor nodes to vmid keep the ladder out of a large-signal oscillation that a large disturbance could otherwise start at the fast corner's low codes (see the note on the oscillation at the fast and cold extreme). A 7 kohm and 400 fF damper holds the loop of vdta_l at n6 at 83.0 degrees or more, with the core's port wiring or without it (see the note on the termination loops), and the ladder's capacitors are retuned for that load at n6 (see the note on the ladder's values).
 
-Before trim the cutoff at code 4 spreads by 3.44% (sigma over mean, the same ten samples at tt). This figure is out of reach after three recorded attempts. The trimmed rows hold over every sample that comes to rest.
+Before trim the cutoff at code 4 spreads by 3.13% (sigma over mean, the same ten samples at tt). This figure is out of reach after three recorded attempts. The trimmed rows hold over every sample.
 
-The output noise reads 315.7 uVrms at tt on the extracted core against the 300 uVrms of the specification's stretch row, which gates nothing. Flicker and thermal noise of the vdta nmos mirrors and the bias make most of it.
+The output noise reads 315.9 uVrms at tt on the extracted core against the 300 uVrms of the specification's stretch row, which gates nothing. Flicker and thermal noise of the vdta nmos mirrors and the bias make most of it.
 
-At the six crossings of the supply, temperature and process ranges (``signoff sim signoff/crossings.toml ac``, extracted core, see the note on the crossings) the trimmed cutoff lies within 9.65 to 10.19 MHz, the deviation under 0.76 dB, n6 rests within 6.5 mV of vmid, and the ladder returns from both kicks within 0.44 us. The attenuation at 20 MHz reads 28.98 dB at ff MOS with wcs passives and 29.74 dB at tt, 105 C, where the trim lands at 10.18 and 10.19 MHz. No row holds the attenuation at the crossings.
+At the six crossings of the supply, temperature and process ranges (``signoff sim signoff/crossings.toml ac --samples 0``, extracted core, see the note on the crossings) the trimmed cutoff lies within 9.56 to 10.17 MHz, the deviation under 0.67 dB, the attenuation at 20 MHz above 32.5 dB (ff MOS with wcs passives), n6 rests within 6.5 mV of vmid, and the ladder returns from both kicks within 0.45 us. No row holds the attenuation at the crossings.
 
 Trim table
 ----------
 
-The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almgyr.toml sweep --samples 0``) on the extracted core without mismatch, at the three corners and at ss_cold with 105 C. Code 7 at ss_cold with 105 C lies 10.4% above 9.2 MHz. At ff_hot with -40 C codes 0 and 1 power up into an oscillation (see the note on the oscillation at the fast and cold extreme), and a sweep there did not finish within signoff's 30 minutes on a loaded machine, so that column is not given. At ff_hot, code 0 lies 11.5% below 10.8 MHz.
+The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almgyr.toml sweep --corner C --samples 0``, with ``--at temp=-40`` and ``--at temp=105`` for the extremes, as ``make sweep`` runs it) on the extracted core without mismatch, at the three corners and at both temperature extremes. Code 0 at ff_hot with -40 C lies 10.2% below 10.8 MHz and code 7 at ss_cold with 105 C 10.7% above 9.2 MHz. Steps run from 7.0 to 10.05%: the three over 10% are the step from code 6 to 7 at tt and at ff_hot with -40 C (10.04%) and from code 5 to 6 at ss_cold (10.05%).
 
 .. list-table::
    :header-rows: 1
@@ -221,44 +221,53 @@ The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almg
      - tt
      - ss_cold
      - ff_hot
+     - ff_hot, -40 C
      - ss_cold, 105 C
    * - 0
-     - 7.62
-     - 5.96
-     - 9.68
-     - 5.80
+     - 7.39
+     - 5.74
+     - 9.49
+     - 9.80
+     - 5.61
    * - 1
-     - 8.15
-     - 6.39
-     - 10.36
-     - 6.22
-   * - 2
-     - 8.83
-     - 6.92
-     - 11.21
-     - 6.74
-   * - 3
-     - 9.59
-     - 7.54
-     - 12.14
-     - 7.31
-   * - 4
-     - 10.43
-     - 8.20
-     - 13.20
-     - 7.99
-   * - 5
-     - 11.19
-     - 8.81
-     - 14.14
-     - 8.55
-   * - 6
-     - 12.15
-     - 9.59
-     - 15.32
-     - 9.29
-   * - 7
-     - 13.30
-     - 10.50
-     - 16.75
+     - 7.94
+     - 6.17
      - 10.16
+     - 10.52
+     - 6.02
+   * - 2
+     - 8.67
+     - 6.76
+     - 11.09
+     - 11.48
+     - 6.59
+   * - 3
+     - 9.46
+     - 7.37
+     - 12.07
+     - 12.52
+     - 7.18
+   * - 4
+     - 10.36
+     - 8.10
+     - 13.22
+     - 13.71
+     - 7.89
+   * - 5
+     - 11.12
+     - 8.70
+     - 14.19
+     - 14.71
+     - 8.47
+   * - 6
+     - 12.20
+     - 9.57
+     - 15.52
+     - 16.16
+     - 9.28
+   * - 7
+     - 13.43
+     - 10.52
+     - 17.03
+     - 17.78
+     - 10.19

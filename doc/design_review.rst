@@ -323,23 +323,23 @@ The landed design with the drawn core was run from a clone whose path has capita
    * - G2
      - gm follows 1/R with an exponent of about 0.86, so the linear trim law spanned 0.50 in ln against a corner spread of 0.49. ff_hot sat on code 0 with 5.6% left to 10.8 MHz.
      - serious
-     - Graded segments with a shunt across the string while t2 is high: every step 7.0 to 9.7%, span about 0.56 in ln, r4 placed for about 12% of margin at both end codes at the temperature extremes (see the note on the trim law).
+     - Graded segments with a shunt across the string while t2 is high, stretched twice more for the retuned ladder: every step 7.2 to 9.6% at the slope of 0.86 (7.0 to 10.05% in the sweeps), R spanning 0.686 in ln, r4 at 12.72 kohm. Code 0 at ff_hot with -40 C reads 9.80 MHz (10.2% below 10.8) and code 7 at ss_cold with 105 C 10.19 MHz (10.7% above 9.2) (see the note on the trim law).
      - The sweep bench at the three corners and both extremes (datasheet trim table). The end-code rows with statistic 3sigma come with the compact core, which places r4 for good.
    * - G3
      - The cutoff's extremes lie at fast passives with -40 C and slow passives with 105 C, which no corner ran. Attenuation at 20 MHz read 29.87 and 29.01 dB there.
      - serious
-     - The locked rows at both extremes run in CI. The graded trim covers both extremes in f3db. At ff_hot with -40 C the extracted core powers up into an oscillation at code 1, and at ss_cold with 105 C the attenuation misses (see the note on the fast and cold extreme). Both stand in signoff/pending.
+     - The locked rows at both extremes run in CI. The graded trim covers both extremes in f3db. At ff_hot with -40 C the extracted core powered up into a 15 MHz large-signal oscillation beside a damped resting state; clamps of c1 to c3 to vmid remove it (see the note on the oscillation at the fast and cold extreme). The ladder retuned for its load at n6 gives 36.45 dB at 20 MHz at the fast extreme and 32.85 dB at the slow one (see the note on the ladder's values).
      - f3db, passband_deviation and attenuation_20mhz at both extremes, and the mismatch rows at the fast one.
    * - G4
      - The untrimmed sigma (6.14% at tt) is about half the bias's replica path and a fifth its loop.
      - serious
-     - The replica averages 3 biasmir, 8 pmos follower, 20 nmos follower and 12 quad copies, and the loop runs in four units (see the note on averaging the bias replica). The untrimmed sigma fell to 3.44% at tt, still above the 2% of the project row, where the active power limit stops the averaging.
+     - The replica averages 3 biasmir, 8 pmos follower, 20 nmos follower and 12 quad copies, and the loop runs in four units (see the note on averaging the bias replica). The untrimmed sigma fell to 3.44% at tt (3.13% with the retuned ladder and the wider trim), still above the 2% of the project row, where the active power limit stops the averaging.
      - f3db_untrimmed_sigma; ``make mismatch``.
    * - G5
      - n6 has no capacitor, and without the core's wiring the schematic view powered up into a 44 to 51 MHz oscillation, which the ac bench read as a resting offset of 266.8 mV or 24.86 mV by where its one sample fell.
      - serious
-     - The filter benches fail a power-up whose ladder nodes still swing more than 2 mV over its last 200 ns, and the ac bench kicks 1 pC into c3 and into n6 at the best code. The vdta_l loop stays short of 60 degrees, because every element at n6 made the extracted core's last section oscillate at ff_hot, and the zero that the drawn core needs over-compensates a core with less lag (see the note on the termination loops).
-     - kick_recovery at the three corners and kick_recovery_crossings at the six crossings; termination_loop_phase_margin, which stands in signoff/pending.
+     - The filter benches fail a power-up whose ladder nodes still swing more than 2 mV over its last 200 ns, and the ac bench kicks 1 pC into c3 and into n6 at the best code. A 7 kohm and 400 fF damper at n6 puts the vdta_l loop at 83.0 degrees or more; what had looked like its instability was the large-signal oscillation of T1, which the clamps remove (see the note on the termination loops). Both kicks recover within 0.45 us at every corner and extreme.
+     - kick_recovery at the three corners and kick_recovery_crossings at the six crossings; termination_loop_phase_margin. The schematic view with no port wiring is a run: it rests and recovers in 0.38 us at tt, with 87.2 degrees at n6 (note on the termination loops).
    * - G8
      - signoff/pending kept the n6 offset at tt, -40 C and the ss_cold sweep at code 0, both read from the oscillation of G5.
      - minor
@@ -353,7 +353,7 @@ The landed design with the drawn core was run from a clone whose path has capita
    * - H3
      - The schematic view takes the old core's port wiring off the ladder capacitors, so c3 carries 0.56 pF there and the last inductor is 69% of its value. An element at n6 costs stopband.
      - serious
-     - Stability at n6 was run with no port wiring (schematic, ladder capacitors restored) and with the core's 161 fF. No element at n6 held both, so none is added, and its cost is not spent (see the note on the termination loops).
+     - Stability at n6 was run with no port wiring (schematic, ladder capacitors restored) and with the core's 161 fF. With the clamps, a 7 kohm and 400 fF damper holds both: the extracted core at 83.0 degrees or more, the schematic view with no port wiring at 87.2 degrees (a 20 kohm and 200 fF damper held the extracted core at 67.2 degrees but the schematic view at only 45.2). The damper's stopband cost of about 2 dB is taken back by the ladder's values, retuned for the load at n6 (see the note on the ladder's values).
      - The stab bench on both views; the kick of the ac bench.
    * - H4
      - The vc pair's loop had about 47 to 57 degrees.
@@ -365,3 +365,13 @@ The landed design with the drawn core was run from a clone whose path has capita
      - minor
      - The search measures code 4, jumps to the code that the trim law predicts and walks from there. The kick runs once, at the best code, in a transient of its own.
      - tests/test_search.py; the time of ``.ci/run``.
+   * - T1
+     - Found on the way: after 1 pC into n6 at ff_hot on code 0, and after a power-up from zero at ff_hot with -40 C, the ladder stayed in a 15 MHz oscillation with c1 to c3 swinging from rail to rail, while 10 fC from its resting state died away at the rate of a Butterworth's highest-Q pole. Any large disturbance at the line could have held the filter there until power-down.
+     - serious
+     - A pair of diode-connected nmos from each of c1 to c3 to vmid, which takes the swing's energy beyond about 0.9 V and stays off in use; 40u over 20u, since 10u over 5u let mismatch sample 10 at ff_hot with -40 C power up into the oscillation with the 7 kohm damper (see the note on the oscillation at the fast and cold extreme).
+     - kick_recovery and kick_recovery_crossings; the power-up swing check of every filter bench, with the rows at ff_hot with -40 C.
+   * - T2
+     - Found on the way: the ladder kept the plain Butterworth values although n6 carries about 210 fF and now the damper, and each zero shortens the inductors in the stopband. The damper alone took 2 dB at 20 MHz and left 28.76 dB at the fast extreme.
+     - serious
+     - C3, C5, Cg1 and Cg3 retuned on the whole filter for the load at n6 (see the note on the ladder's values): 32.8 dB or more at 20 MHz at every corner and extreme with no mismatch.
+     - attenuation_20mhz and its rows at the extremes and over mismatch; passband_deviation and its rows.

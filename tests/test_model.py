@@ -382,3 +382,35 @@ def test_netlist_refuses_a_zero_device_on_a_shunt_capacitor(tmp_path):
     gyrator.write_text(ZERO_GYRATOR)
     with pytest.raises(model.ModelError):
         model.ladder_netlist(str(top), str(gyrator))
+
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+TOP = os.path.join(ROOT, "cells", "almgyr.spice")
+CORE = os.path.join(ROOT, "cells", "gyrator.spice")
+
+
+def test_damper_joins_its_ladder_node():
+    passives, _ = model.ladder_netlist(TOP, CORE)
+    n6 = " ".join(passives["n6"])
+    assert "XRd6 n6 nd6 0 rppd" in n6
+    assert "XCd6 nd6 0 cap_cmim" in n6
+    assert not any("nd6" in line for node in ("n1", "n3", "n5", "c1", "c2", "c3") for line in passives[node])
+    assert not any("XMcu" in line or "XMcl" in line for lines in passives.values() for line in lines)
+
+
+def changed_top(tmp_path, old, new):
+    text = open(TOP).read()
+    assert old in text
+    path = tmp_path / "almgyr.spice"
+    path.write_text(text.replace(old, new))
+    return str(path)
+
+
+def test_damper_capacitor_to_another_node_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.ladder_netlist(changed_top(tmp_path, "XCd6 nd6 vss", "XCd6 nd6 vdd"), CORE)
+
+
+def test_resistor_to_vss_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.ladder_netlist(changed_top(tmp_path, "XRd6 n6 nd6 vss", "XRd6 n6 vss vss"), CORE)

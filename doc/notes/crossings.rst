@@ -120,3 +120,60 @@ After the terminations and the trim were reworked, the ac bench ran at the six c
      - 0.36
 
 The 266.8 mV at tt_cold is gone: it was one instant of the oscillation that the power-up check now rejects.
+
+With the clamps of c1 to c3, the 7 kohm and 400 fF damper at n6, the retuned ladder and the wider trim span, the ac bench ran again at the six crossings (``signoff sim signoff/crossings.toml ac --samples 0`` on the extracted core, the other crossing benches not rerun):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Cutoff (MHz)
+     - dev_db
+     - Attenuation at 20 MHz (dB)
+     - n6 offset (mV)
+     - Kick recovery (us)
+   * - ss_high_cold
+     - 6
+     - 9.67
+     - 0.52
+     - 34.4
+     - 4.0
+     - 0.43
+   * - ff_low_hot
+     - 1
+     - 10.12
+     - 0.67
+     - 36.3
+     - 5.6
+     - 0.35
+   * - ss_bcs
+     - 1
+     - 9.67
+     - 0.46
+     - 37.9
+     - 4.3
+     - 0.35
+   * - ff_wcs
+     - 6
+     - 10.17
+     - 0.39
+     - 32.5
+     - 5.9
+     - 0.45
+   * - tt_cold
+     - 3
+     - 9.56
+     - 0.32
+     - 36.2
+     - 3.6
+     - 0.40
+   * - tt_hot
+     - 4
+     - 10.14
+     - 0.33
+     - 34.2
+     - 6.5
+     - 0.39
+
+The attenuation at 20 MHz, which read 29.0 dB at ff_wcs and 29.7 dB at tt_hot before, now reads 32.5 dB or more at every crossing.

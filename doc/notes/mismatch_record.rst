@@ -48,3 +48,5 @@ The passband gain at 100 kHz spreads by 0.68 dB (one sigma over the 30 samples o
 After the vdta cascodes, the mirror ratio of 1.25 and the reference buffer at twice its current, ``make mismatch`` has not been rerun. The whole sign-off run on those cells reads, over its ten samples a corner, an untrimmed sigma of 5.03% at tt, trimmed cutoffs from 9.24 to 10.28 MHz, deviation under 0.84 dB and attenuation above 32.9 dB. The lower bias currents raised the spread of a vdta's gm, and with it the untrimmed sigma. The resting offset of n6 over the ten samples at ff_hot reaches 51 mV (sample 9), against 6.6 mV without mismatch, so the 30 mV of the project row holds only at nominal.
 
 After the bias replica was averaged and the trim law graded, the ac bench's ten fixed-seed samples at tt read an untrimmed cutoff sigma of 3.44% (``signoff sim signoff/almgyr.toml ac --corner tt``, extracted core, r4 = 12.72 kohm), 4.73% at ss_cold and 2.47% at ff_hot. ``make mismatch`` over 30 samples was started on these cells and stopped before it finished, for lack of time, so no 30-sample figure is given for them. At ff_hot with -40 C nine of ten samples power up into the oscillation of the note on the fast and cold extreme, so no sigma is given there.
+
+After the clamps, the damper at n6, the retuned ladder and the wider trim span, the ac bench's ten fixed-seed samples (``signoff sim signoff/almgyr.toml ac --corner C``, extracted core) read an untrimmed cutoff sigma (sigma over mean, code 4) of 3.13% at tt, 4.33% at ss_cold, 2.36% at ff_hot and 3.49% at ff_hot with -40 C, where every sample now comes to rest. ``make mismatch`` over 30 fixed-seed samples at tt on the same cells reads an untrimmed sigma of 3.31%, trimmed cutoffs from 9.36 to 10.24 MHz (codes 2 to 4), deviation under 0.70 dB (sample 1), attenuation at 20 MHz above 32.1 dB (sample 24) and every kick recovered within 0.42 us (sample 23). Its rows at tt with -40 C, over the same 30 draws, rest in every sample, with the cutoff from 9.35 to 10.24 MHz, deviation under 0.83 dB and attenuation above 30.96 dB (sample 24).

@@ -23,29 +23,52 @@ From ``signoff sim signoff/almgyr.toml stab --corner C --samples 0`` on the comm
      - ss_cold
      - ff_hot
    * - n1 (deg, at MHz)
-     - 80.3 at 25.7
-     - 81.5 at 21.5
-     - 79.0 at 30.6
-   * - n6
-     - 45.9 at 72.3
-     - 47.5 at 65.1
-     - 44.5 at 79.8
+     - 80.3 at 26.1
+     - 81.5 at 21.8
+     - 79.0 at 31.1
+   * - n6, 7 kohm and 400 fF damper
+     - 85.6 at 19.7
+     - 87.8 at 16.7
+     - 83.1 at 22.9
    * - vc, 0.6 pF
-     - 66.0 at 62.7
-     - 68.9 at 52.2
-     - 62.8 at 74.9
+     - 65.9 at 64.6
+     - 68.9 at 53.7
+     - 62.8 at 77.1
 
-The vc loop had 42.5 degrees at tt and 37.6 at ff_hot with 0.25 pF on vc. 0.6 pF puts it at 62.8 degrees or more (see the note on the oscillation of the cancellation loop). The n6 loop stays short of 60 degrees, and termination_loop_phase_margin stands in signoff/pending.
+The vc loop had 42.5 degrees at tt and 37.6 at ff_hot with 0.25 pF on vc; 0.6 pF puts it at 62.8 degrees or more (see the note on the oscillation of the cancellation loop). Without the damper the n6 loop had 44.5 degrees at ff_hot, 45.9 at tt and 47.5 at ss_cold.
 
-Why n6 is not mended
---------------------
+The damper at n6
+----------------
 
-n6 carries no ladder capacitor. Its loop crosses unity near 70 MHz with about 200 fF on the node (161 fF of it the core's port wiring), where vdta_l lags by about 44 degrees. A capacitance of about 100 to 200 fF more on n6 would give 60 degrees, and an estimate from the measured loop put a 20 kohm and 200 fF damper at 73 degrees. Every element tried at n6 on the extracted core made the last section unstable instead. The c3 and n6 pair is itself a loop through gyrator 3 and vdta_l, and the drawn core's lag (8 to 10 degrees a transconductor at 10 MHz) leaves it little margin. Capacitance at n6 adds the lag of the pole gm/C(n6) to that loop.
+n6 carries no ladder capacitor. Its loop crossed unity near 70 MHz with about 210 fF on the node (161 fF of it the core's port wiring), where vdta_l lags by about 44 degrees. A series rppd resistor and MIM capacitor from n6 to vss puts capacitance on the node below the damper's corner and no less than its resistance above it. The resistance must stay below the termination's 10 kohm, or the loop gain above the corner stays over one and the crossing moves out to where the node's own capacitance sets it. Runs of the stab bench at tt, code 4, with the clamps and the retuned ladder, on the extracted core and on the schematic view with no port wiring (ladder capacitors raised by the wiring that the top level takes off them):
 
 .. list-table::
    :header-rows: 1
 
-   * - Element from n6 to vss (vc at 0.6 pF)
+   * - Damper
+     - pm_n6_deg, extracted core
+     - pm_n6_deg, schematic, no port wiring
+   * - 20 kohm and 200 fF
+     - 68.9 (worst of codes 0, 4, 7)
+     - 45.2, crossing at 109 MHz
+   * - 10 kohm and 300 fF
+     - 84.1
+     - 80.2
+   * - 5 kohm and 300 fF
+     - 78.7
+     - 76.8
+   * - 7 kohm and 400 fF
+     - 88.4, crossing at 28.8 MHz
+     - 91.0, crossing at 41.6 MHz
+
+20 kohm and 200 fF held 60 degrees only with the drawn core's wiring on n6, so the top level uses 7 kohm and 400 fF. At ff_hot it cost 0.5 dB at 20 MHz against 20 kohm and 200 fF (33.57 against 34.05 dB), which the last step of the ladder's values takes back.
+
+Every element tried at n6 before the clamps seemed to make the extracted core's last section unstable:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element from n6 to vss (vc at 0.6 pF, no clamps)
      - pm_n6_deg, tt, code 4
      - Last section
    * - none
@@ -70,11 +93,16 @@ n6 carries no ladder capacitor. Its loop crosses unity near 70 MHz with about 20
      - not read
      - oscillates after power-up at ff_hot (c3 3.4 Vpp)
 
-The runs were the ac bench (``--corner tt`` and ``--corner ff_hot``) and a stab bench limited to code 4, on copies of the top level changed as listed.
+These were the large-signal oscillation of the note on the fast and cold extreme, not a loss of small-signal margin: the kick into n6 throws the ladder into it, and a load at n6 made that easier. With the clamps of c1 to c3 in place, 20 kohm and 200 fF rests after every power-up and recovers from both kicks at tt, ss_cold and ff_hot and at both temperature extremes. 10 kohm and 300 fF with the clamps but the Butterworth values still oscillated after the power-up at ff_hot with -40 C (c3 1.85 Vpp); with the retuned ladder it rests there and recovers in 0.38 us, as 7 kohm and 400 fF does in 0.42 us (ac bench at ff_hot, ``--samples 0``).
+
+Its stopband cost
+-----------------
+
+The damper, with the clamps and the Butterworth ladder values, took the attenuation at 20 MHz from 32.44 to 30.27 dB at ff_hot and from 30.49 to 28.76 dB at ff_hot with -40 C. The ladder's capacitors are therefore retuned for the load at n6 (see the note on the ladder's values), which gives that back and more.
 
 The zero against a core with less lag
 -------------------------------------
 
-The schematic view of the core has less lag than the extracted one. With the ladder capacitors restored to their values for a core without port wiring and the zero devices at 3.0 ns (widths in proportion to the restored capacitors), the filter powers up into a 50 MHz oscillation of c3 and n6 at tt. The same view with the zeros at 2.0 ns or 1.07 ns powers up at rest (pm_n6_deg 53.7 with a 20 kohm and 200 fF damper). With the zeros at 3.0 ns a damper of 10 kohm and 300 fF or 5 kohm and 300 fF also brings that view to rest (pm_n6_deg 80.2 and 76.2), but the same damper on the extracted core oscillates at ff_hot, as the table shows. The zero that the drawn core needs over-compensates a core with less lag, and no element at n6 covers both cores. The compact core brings the lag down and its zero to about 2 ns, after which n6 can take its element. Until then the design keeps n6 without an element and the zero at 3.0 ns, which is stable on the extracted core at every corner and crossing.
+The schematic view of the core has less lag than the extracted one. Before the damper, with the ladder capacitors restored to their values for a core without port wiring and the zero devices at 3.0 ns (widths in proportion to the restored capacitors), the filter powered up into a 50 MHz oscillation of c3 and n6 at tt. The same view with the zeros at 2.0 ns or 1.07 ns powered up at rest. The zero that the drawn core needs over-compensates a core with less lag; the compact core brings the lag down and its zero to about 2 ns.
 
-On the committed schematic view (``--schematic``, ladder capacitors less the old core's port wiring, zeros at 3.0 ns) the power-up ends in the same 50 MHz oscillation at tt, ss_cold and ff_hot, so that view gives no recovery figure.
+With the damper, the clamps and the retuned ladder, the schematic view with no port wiring (``--schematic``, each ladder capacitor raised by the drawn core's port wiring that the top level takes off it, zero widths in proportion) rests after its power-up at tt, tt with -40 C and tt with 105 C, and recovers from both kicks in 0.38, 0.38 and 0.39 us (``signoff sim signoff/almgyr.toml ac --corner tt --schematic --samples 0`` on a copy of the top level so changed). Its n6 loop keeps 87.2 degrees, worst of codes 0, 4 and 7 (the stab bench's termination loops on the same copy). Its passband is not the design's: the 3.0 ns zeros over-compensate that view's smaller lag, and it reads 1.10 dB of deviation and 26.4 dB at 20 MHz at tt.

@@ -26,3 +26,40 @@ While t2 is high a shunt of 5.83 r4 (an rppd resistor behind a 2u/0.45u switch) 
      - 5.8292 r4
 
 The switch of each segment path is in the path in either state, so its on-resistance comes out of the base. The shunt's switch adds about 700 ohm, 0.25% of the shunt.
+
+Wider span for the retuned ladder
+---------------------------------
+
+With the clamps, the damper at n6 and the retuned ladder (see the note on the ladder's values), the cutoff at every code rose by about 3%, and the end codes at the temperature extremes kept less than 10% of margin. The span of R from code 0 to code 7 was stretched twice about the geometric centre of the two end codes, and the base, the segments and the shunt fitted again each time by a short Python search (not committed) that holds the span and the centre and makes the largest step as small as it can:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Span of R in ln
+     - base
+     - segments 0, 1, 2
+     - shunt
+     - steps at the slope of 0.86 (%)
+     - end codes at the extremes
+   * - 0.643 (before)
+     - 0.8701 r4
+     - 0.1101, 0.2269, 0.2325 r4
+     - 5.8292 r4
+     - 7.1 to 9.3
+     - code 0 at ff_hot with -40 C near 9.94 MHz (estimate from AC runs)
+   * - 0.676
+     - 0.8612 r4
+     - 0.1168, 0.2410, 0.2444 r4
+     - 5.4841 r4
+     - 7.4 to 9.8
+     - 9.85 MHz (9.7% below 10.8) and 10.13 MHz (10.1% above 9.2) with the final ladder
+   * - 0.686
+     - 0.8612 r4
+     - 0.1152, 0.2486, 0.2457 r4
+     - 5.2883 r4
+     - 7.2 to 9.6
+     - 9.80 MHz (10.2% below 10.8) and 10.19 MHz (10.7% above 9.2)
+
+r4 stays 12.72 kohm. The end-code figures come from ``signoff sim signoff/almgyr.toml ac --corner C --samples 0`` at ff_hot and ss_cold, whose rows at the temperature extremes run the ac bench at ff_hot with -40 C and at ss_cold with 105 C.
+
+The sweeps of the datasheet's trim table (``signoff sim signoff/almgyr.toml sweep``, the three corners and both extremes) read steps of 7.0 to 10.05%: the step from code 6 to 7 at tt and at ff_hot with -40 C is 10.04%, and from code 5 to 6 at ss_cold 10.05%, a little over the 10% aimed at, because the cutoff's slope against R at the high codes is somewhat steeper than the 0.86 of the fit. The fit was not redone for it.

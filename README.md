@@ -21,25 +21,25 @@ The gyrator core is drawn (layout/gyrator.tcl, 190.1 x 128.3 um, 24376 um2). Eve
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| -3 dB frequency after trim (MHz) | 9.2 to 10.8 | 9.59 (code 3) | 9.59 (code 6) | 9.68 (code 0) | ac |
-| deviation to 7 MHz (dB) | at most 1 | 0.27 | 0.44 | 0.66 | ac |
-| attenuation at 20 MHz (dB) | at least 30 | 31.9 | 31.1 | 32.3 | ac |
-| resting offset of n6 from vmid (mV) | at most 30, project row | 5.0 | 3.2 | 6.3 | ac |
-| recovery after 1 pC into c3 and into n6 (us) | at most 1, project row | 0.39 | 0.27 | 1.1, unmet | ac |
-| two-tone rejection, 20 MHz against 1 MHz (dB) | at least 30 | 32.7 | 31.6 | 33.5 | tran |
-| THD, 1 MHz, 200 mVpp at the pin (dBc) | at most -34 | -54.2 | -51.6 | -52.9 | thd |
-| active power, 1 MHz, 200 mVpp at the pin (mW) | at most 7 at tt | 6.05 | 5.66 | 6.67, not judged | thd |
-| output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms) | at most 300 at tt, stretch | 315.7, unmet | not run | not run | noise |
-| wake-up time (us) | at most 1.5 | 0.77 | 0.83 | 0.82 | wake |
+| -3 dB frequency after trim (MHz) | 9.2 to 10.8 | 9.46 (code 3) | 9.57 (code 6) | 9.49 (code 0) | ac |
+| deviation to 7 MHz (dB) | at most 1 | 0.32 | 0.54 | 0.65 | ac |
+| attenuation at 20 MHz (dB) | at least 30 | 37.2 | 35.1 | 39.5 | ac |
+| resting offset of n6 from vmid (mV) | at most 30, project row | 5.0 | 3.2 | 6.2 | ac |
+| recovery after 1 pC into c3 and into n6 (us) | at most 1, project row | 0.40 | 0.43 | 0.35 | ac |
+| two-tone rejection, 20 MHz against 1 MHz (dB) | at least 30 | 38.1 | 35.5 | 40.7 | tran |
+| THD, 1 MHz, 200 mVpp at the pin (dBc) | at most -34 | -54.2 | -51.7 | -52.8 | thd |
+| active power, 1 MHz, 200 mVpp at the pin (mW) | at most 7 at tt | 6.04 | 5.75 | 6.56, not judged | thd |
+| output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms) | at most 300 at tt, stretch | 315.9, unmet | not run | not run | noise |
+| wake-up time (us) | at most 1.5 | 0.78 | 0.77 | 0.79 | wake |
 | power-down current, sequencer cells included (uA) | at most 1 | 0.020 | 0.010 | 0.875 | pd |
 | reference buffer phase margin (deg) | at least 60 | 86.2 | 90.3 | 79.6 | stab |
 | bias replica servo phase margin, worst trim code (deg) | at least 60 | 67.8 | 71.6 | 64.7 | stab |
-| termination loops, worst of n1, n6 and vc and codes 0, 4, 7 (deg) | at least 60 | 45.9, unmet | 47.5, unmet | 44.5, unmet | stab |
+| termination loops, worst of n1, n6 and vc and codes 0, 4, 7 (deg) | at least 60 | 65.9 | 68.9 | 62.8 | stab |
 | bias start-up to 5% (us) | at most 1 | 0.31 | 0.27 | 0.25 | startup |
-| model against transistors, -3 dB frequency (%) | at most 3 | 0.22 | 1.05 | 0.77 | model |
+| model against transistors, -3 dB frequency (%) | at most 3 | 0.38 | 1.62 | 0.84 | model |
 | inductor phase error of the core at 10 MHz (deg) | at most 4, project row | 2.47 | 0.26 | 5.09, unmet | gyrator (signoff/gyrator.toml) |
 
-At the three nominal corners every binding row holds on the extracted core, and the trim lands between 9.59 and 9.68 MHz, because the search keeps the code closest to 9.8 MHz (see doc/notes/trim_target.rst). The trim law is graded toward a constant ratio a step (7 to 9.7%, doc/notes/trim_law.rst), and r4 is placed so that code 0 at ff_hot with -40 C and code 7 at ss_cold with 105 C keep about 10% to the window's edges. Over ten fixed-seed mismatch samples at each corner the trimmed cutoff stays within 9.40 to 10.37 MHz, the deviation under 0.99 dB (ff_hot, sample 5) and the THD (eight samples at tt) under -47.5 dBc. These rows miss and stand in `signoff/pending` with their figures: the attenuation at 20 MHz over mismatch (28.3 dB at tt, 27.51 dB at ss_cold) and at ss_cold with 105 C (29.31 dB), for the stopband that the drawn core's zero devices cost (doc/notes/drawn_core_lag.rst); every row at ff_hot with -40 C and the kick recovery at ff_hot, because the drawn core powers up into a 14 MHz oscillation there at codes 0 and 1 and does not come back from the kick at ff_hot on code 0 (doc/notes/fast_cold_oscillation.rst); and termination_loop_phase_margin, whose loop at n6 reads 44.5 to 47.5 degrees because every element tried at n6 destabilised the drawn core's last section (doc/notes/termination_loops.rst). At the six crossings (`signoff/crossings.toml`, ac bench) every kick recovers within 0.44 us and n6 rests within 6.5 mV of vmid. The untrimmed cutoff (code 4) spreads by 3.44% (sigma over mean, ten samples at tt) against the project's 2%, out of reach after three recorded attempts. The output noise, a stretch row that gates nothing, reads 315.7 uVrms against 300. The model's block runs take the lags and port wiring of the extracted core, and each vdta's other parameters from its schematic; that item stands in `signoff/pending`. The sequencer's testbench counts no failure, and its routed layout has no violation and no negative slack at the slow and fast corners with a 5% derate. No release is cut: `signoff run signoff/gyrator.toml --release` ends SIGNOFF FAIL on the 'tool:' LVS row and the core's inductor phase.
+At the three nominal corners and at both temperature extremes every binding row holds on the extracted core, and the trim lands between 9.46 and 9.57 MHz, because the search keeps the code closest to 9.8 MHz (see doc/notes/trim_target.rst). The trim law is graded toward a constant ratio a step (7.4 to 10.0% in the sweep at tt, doc/notes/trim_law.rst), and code 0 at ff_hot with -40 C reads 9.80 MHz and code 7 at ss_cold with 105 C 10.19 MHz, both about 10% inside the window; at those extremes the deviation is 0.40 and 0.37 dB and the attenuation at 20 MHz 36.45 and 32.85 dB. Clamps of the gyrator capacitor nodes to vmid keep the ladder out of a large-signal oscillation that a big disturbance could start at the fast corner's low codes (doc/notes/fast_cold_oscillation.rst); a 7 kohm and 400 fF damper holds the loop of vdta_l at n6 at 83 degrees or more (doc/notes/termination_loops.rst); and the ladder's capacitors are retuned for that load at n6 (doc/notes/ladder_values.rst). Over ten fixed-seed mismatch samples at each corner, and at ff_hot and tt with -40 C, the trimmed cutoff stays within 9.38 to 10.79 MHz (10.79 at ff_hot with -40 C, sample 3, on code 0), the deviation under 0.98 dB (ff_hot, sample 3) and the attenuation at 20 MHz above 31.16 dB (ss_cold, sample 8); every sample comes to rest. At the six crossings (`signoff/crossings.toml`, ac bench) every kick recovers within 0.45 us, n6 rests within 6.5 mV of vmid and the attenuation reads 32.5 dB or more. The untrimmed cutoff (code 4) spreads by 3.13% (sigma over mean, ten samples at tt) against the project's 2%, out of reach after three recorded attempts. The output noise, a stretch row that gates nothing, reads 315.9 uVrms against 300. The model's block runs take the lags and port wiring of the extracted core, and each vdta's other parameters from its schematic; that item stands in `signoff/pending`. The sequencer's testbench counts no failure, and its routed layout has no violation and no negative slack at the slow and fast corners with a 5% derate. No release is cut: `signoff run signoff/gyrator.toml --release` ends SIGNOFF FAIL on the 'tool:' LVS row and the core's inductor phase.
 
 Each figure above comes from `signoff sim signoff/almgyr.toml BENCH --corner C` on the cells and layout as committed (ac with its ten mismatch samples), which runs exactly what the whole `signoff run` of CI runs at that corner.
 
