@@ -38,6 +38,7 @@ layout:
 	@grep '^gyrator:' build/layout.log
 	$(PYTHON_EXE) scripts/core_netlist.py build/layout/gyrator_pex.spice build/gds/gyrator.gds \
 	  cells/gyrator.spice build/layout/gyrator.spice
+	$(PYTHON) scripts/wiring.py build/layout/gyrator.spice a1
 
 # the project's own checks of the core: LVS without the isolboxes, the rings, and two kit rules
 layout-check: layout

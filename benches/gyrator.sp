@@ -30,8 +30,8 @@ XCw_b b 0 cparasitic c=20f
 
 * add the capacitor and zero device of gyrator 1
 Vsense_c c ct dc 0 ac 0
-XCg ct cb cap_cmim w=35.94u l=35.94u
-XMzero cb bn 0 0 sg13_hv_nmos w=19.6u l=1u ng=2 as=4.41p ad=3.72p ps=25.9u pd=21.5u
+XCg ct cb cap_cmim w=37.6u l=37.6u
+XMzero cb bn 0 0 sg13_hv_nmos w=31.7u l=1u ng=2 as=7.13p ad=6.02p ps=38.0u pd=33.6u
 XCw_c ct 0 cparasitic c=10f
 XCw_cb cb 0 cparasitic c=5f
 XCw_bn bn 0 cparasitic c=5f

@@ -16,7 +16,7 @@ SPICE_OPTIONS = ""
 CODES = range(8)
 START_CODE = 4
 # mean step of the cutoff from one trim code to the next, in ln (the trim law of cells/bias.spice)
-TRIM_STEP_LN = 0.082
+TRIM_STEP_LN = 0.092
 RAMP_S = 100e-9
 POWER_UP_S = 1.5e-6
 PASSBAND_RUNNING_DB = -30.0
@@ -456,14 +456,27 @@ def bench_wake(env, options):
     print(f"code = {code}")
 
 
+def bench_endcode(env, options, code):
+    """Cutoff at one end code, for the rows that hold the trim range over mismatch."""
+    cutoff, _ = measure_code(env, options, code)
+    if cutoff is None:
+        raise SystemExit(f"ladder: code {code} gave no cutoff")
+    report(f"f3db_code{code}_mhz", cutoff / 1e6, 5)
+    print(f"code = {code}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["ac", "tran", "thd", "noise", "sweep", "wake", "power"])
+    parser.add_argument("bench", choices=["ac", "tran", "thd", "noise", "sweep", "wake", "power", "endcode"])
     parser.add_argument("--options", default=SPICE_OPTIONS)
+    parser.add_argument("--code", type=int, choices=list(CODES), help="trim code of the endcode bench")
     arguments = parser.parse_args()
+    if (arguments.bench == "endcode") != (arguments.code is not None):
+        parser.error("--code goes with the endcode bench, and only with it")
     env = environment()
     benches = {"ac": bench_ac, "tran": bench_tran, "thd": bench_thd, "noise": bench_noise, "sweep": bench_sweep,
-               "wake": bench_wake, "power": bench_power}
+               "wake": bench_wake, "power": bench_power,
+               "endcode": lambda env, options: bench_endcode(env, options, arguments.code)}
     bench = benches[arguments.bench]
     try:
         bench(env, arguments.options)

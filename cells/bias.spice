@@ -15,18 +15,18 @@
 * (7.2 to 9.6%, from the cutoff's slope of 0.86 against R in ln). R spans 0.686 in ln from code 0
 * to code 7, so the cutoff spans about 0.59: the spread over the corners and temperature
 * extremes with 10% left at each end code.
-.param r4=12.72k
+.param r4=13.85k
 .param ron=35
 .param ronshunt=175
 .param rsheet=260
 .param rend=17.5
 .param wres=2u
-.param rbase={0.8612*r4-3*ron}
+.param rbase={0.8306*r4-3*ron}
 .param lbase={(rbase-2*rend)*(wres+0.012u)/rsheet}
-.param lseg0={(0.1152*r4-2*rend)*(wres+0.012u)/rsheet}
-.param lseg1={(0.2486*r4-2*rend)*(wres+0.012u)/rsheet}
-.param lseg2={(0.2457*r4-2*rend)*(wres+0.012u)/rsheet}
-.param lshunt={(5.2883*r4-ronshunt-2*rend)*(wres+0.012u)/rsheet}
+.param lseg0={(0.1294*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lseg1={(0.2828*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lseg2={(0.3007*r4-2*rend)*(wres+0.012u)/rsheet}
+.param lshunt={(5.1187*r4-ronshunt-2*rend)*(wres+0.012u)/rsheet}
 
 * Every isolbox and every n-well of a bulk-at-source pmos has the size of the drawn device,
 * measured on the kit's Magic generators and checked clean with the kit's KLayout DRC. In um, an

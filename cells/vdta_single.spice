@@ -20,18 +20,20 @@ XDi1nd nd1 vdd vss isolbox w=5u l=6.28u
 * stage 1 quad, branch a rises with p-n
 XMt1a ta1c ta1 vdd vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; shortest L, the mirror pole sets most of the excess phase
 XMt1ac ta1 bpc ta1c vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; in triode, holds the diode drain within about 0.1 V of its copy's at every current
-XMq1an ta1 pu1 sa1 sa1 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the follower, 10 uA quiescent
-XDi1a sa1 vdd vss isolbox w=5u l=8.28u ; drawn size, as the followers
-XMq1ap ba1 nd1 sa1 sa1 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; twice the follower, gm close to the nmos
-XDnw1ap sa1 sa1 vss isolbox w=3.44u l=12.72u
+XMq1an ta1 pu1 sa1 sa1 sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; twice the follower, 10 uA quiescent, drawn in two halves on either side of branch b
+XDi1a sa1 vdd vss isolbox w=5u l=6.28u ; each half in a deep n-well of its own, the followers' size
+XDi1a2 sa1 vdd vss isolbox w=5u l=6.28u
+XMq1ap ba1 nd1 sa1 sa1 sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; twice the follower, gm close to the nmos, in two halves as the nmos
+XDnw1ap sa1 sa1 vss isolbox w=3.44u l=7.72u
+XDnw1ap2 sa1 sa1 vss isolbox w=3.44u l=7.72u
 XMb1a ba1 ba1 vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; balances branch b
 
 * stage 1 quad, branch b rises with n-p
 XMt1b tb1 tb1 vdd vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; balances branch a, so z carries no systematic offset
-XMq1bn tb1 nu1 sb1 sb1 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XDi1b sb1 vdd vss isolbox w=5u l=8.28u
-XMq1bp bb1 pd1 sb1 sb1 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XDnw1bp sb1 sb1 vss isolbox w=3.44u l=12.72u
+XMq1bn tb1 nu1 sb1 sb1 sg13_hv_nmos w=4u l=0.5u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; two fingers round one source, at the centre of the quad
+XDi1b sb1 vdd vss isolbox w=5.88u l=6.28u
+XMq1bp bb1 pd1 sb1 sb1 sg13_hv_pmos w=10u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u
+XDnw1bp sb1 sb1 vss isolbox w=4.32u l=7.72u
 XMb1b bb1c bb1 vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 0.5u for phase, the output cascodes give the output resistance
 XMb1bc bb1 bnc bb1c vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMt1ac
 
@@ -61,18 +63,20 @@ XDi2nd nd2 vdd vss isolbox w=5u l=6.28u
 * stage 2 quad, branch a rises with sp-sn
 XMt2a ta2c ta2 vdd vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
 XMt2ac ta2 bpc ta2c vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; in triode, holds the diode drain within about 0.1 V of its copy's at every current
-XMq2an ta2 pu2 sa2 sa2 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XDi2a sa2 vdd vss isolbox w=5u l=8.28u
-XMq2ap ba2 nd2 sa2 sa2 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XDnw2ap sa2 sa2 vss isolbox w=3.44u l=12.72u
+XMq2an ta2 pu2 sa2 sa2 sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XDi2a sa2 vdd vss isolbox w=5u l=6.28u
+XDi2a2 sa2 vdd vss isolbox w=5u l=6.28u
+XMq2ap ba2 nd2 sa2 sa2 sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XDnw2ap sa2 sa2 vss isolbox w=3.44u l=7.72u
+XDnw2ap2 sa2 sa2 vss isolbox w=3.44u l=7.72u
 XMb2a ba2 ba2 vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 
 * stage 2 quad, branch b rises with sn-sp
 XMt2b tb2 tb2 vdd vdd sg13_hv_pmos w=6u l=0.45u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
-XMq2bn tb2 nu2 sb2 sb2 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XDi2b sb2 vdd vss isolbox w=5u l=8.28u
-XMq2bp bb2 pd2 sb2 sb2 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XDnw2bp sb2 sb2 vss isolbox w=3.44u l=12.72u
+XMq2bn tb2 nu2 sb2 sb2 sg13_hv_nmos w=4u l=0.5u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u
+XDi2b sb2 vdd vss isolbox w=5.88u l=6.28u
+XMq2bp bb2 pd2 sb2 sb2 sg13_hv_pmos w=10u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u
+XDnw2bp sb2 sb2 vss isolbox w=4.32u l=7.72u
 XMb2b bb2c bb2 vss vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 XMb2bc bb2 bnc bb2c vss sg13_hv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; as XMt2ac
 

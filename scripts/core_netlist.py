@@ -78,11 +78,11 @@ def wells(gds):
         bbox = shape.bbox()
         found.append((kind, net, round(bbox.width() * dbu, 3), round(bbox.height() * dbu, 3),
                       (bbox.left, bbox.bottom)))
-    # one line a well: an isolated NMOS and a PMOS of the same source net share the text
+    # one line a well, however many texts it holds
     unique = {}
     for kind, net, width, height, corner in found:
-        unique[(kind, corner)] = (kind, net, width, height)
-    return sorted(unique.values(), key=lambda item: (item[0], item[1], item[2], item[3]))
+        unique[(kind, corner)] = (kind, net, width, height, corner)
+    return [item[:4] for item in sorted(unique.values(), key=lambda item: (item[0], item[1], item[4]))]
 
 
 def si(text):
@@ -168,15 +168,21 @@ def main(argv):
             nets.update(line.split()[1:5])
 
     lines = []
+    names = {}
     print("core_netlist: reading wells from", gds)
     for kind, net, width, height in wells(gds):
         if net not in nets:
             fail(f"net {net} of a drawn well is not in {pex_path}")
+        # number the wells of one net, as a quad branch drawn in two halves has two
+        prefix = "XDiso" if kind == "isolbox" else "XDnw"
+        count = names.get((prefix, net), 0)
+        names[(prefix, net)] = count + 1
+        name = f"{prefix}_{net}" + (f"_{count}" if count else "")
         if kind == "isolbox":
-            lines.append(f"XDiso_{net} {net} vdd vss isolbox w={width}u l={height}u")
+            lines.append(f"{name} {net} vdd vss isolbox w={width}u l={height}u")
         else:
             # an isolbox with its p-well shorted to its n-well is the kit's ddnwpsub alone
-            lines.append(f"XDnw_{net} {net} {net} vss isolbox w={width}u l={height}u")
+            lines.append(f"{name} {net} {net} vss isolbox w={width}u l={height}u")
     isolboxes = sum(1 for line in lines if line.startswith("XDiso_"))
     print(f"core_netlist: {isolboxes} isolboxes, {len(lines) - isolboxes} n-well junctions")
     if not lines:

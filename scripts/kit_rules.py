@@ -1,4 +1,4 @@
-"""Latch-up and wide-metal spacing check"""
+"""Latch-up, wide-metal and well spacing check"""
 
 import argparse
 import math
@@ -10,20 +10,28 @@ import klayout.db as db
 # GDS numbers from the SG13G2 Layout Rules layer table
 LAYERS = {
     "Activ": (1, 0),
+    "GatPoly": (5, 0),
     "Cont": (6, 0),
     "nSD": (7, 0),
     "nSD:block": (7, 21),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "pSD": (14, 0),
+    "Via1": (19, 0),
     "IND": (27, 0),
+    "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "PWell": (46, 0),
     "PWell:block": (46, 21),
+    "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
     "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
 }
 REQUIRED = ("Activ", "Metal1")
@@ -45,6 +53,17 @@ WIDE_RULES = [
     ("M5.f", "Metal5", 10.0, 10.0, 0.6),
     ("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0),
 ]
+
+# rule, layer, other layer, min space between different nets (SG13G2 Layout Rules 5.1, 5.3)
+WELL_RULES = [
+    ("NW.b1", "NWell", "NWell", 1.8),
+    ("NBL.c", "nBuLay", "nBuLay", 3.2),
+    ("NBL.d", "nBuLay", "NWell", 2.2),
+]
+
+# conduction path from nBuLay up to TopMetal2, each layer connected to the next as in the kit LVS
+CONDUCTORS = ["nBuLay", "NWell", "ntap", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+              "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 
 class InputError(Exception):
@@ -156,12 +175,17 @@ def uncovered(nplus, ties, reach):
     return found
 
 
+def n_active(shapes):
+    activ = shapes["Activ"]
+    return (activ - shapes["pSD"] - shapes["nSD:block"]) + (activ & shapes["nSD"])
+
+
 def check_latchup(shapes, dbu):
     activ = shapes["Activ"]
     nwell = shapes["NWell"]
 
     # derive N+Activ, P+Activ and PWell as in SG13G2 Layout Rules 4.2
-    nplus = (activ - shapes["pSD"] - shapes["nSD:block"]) + (activ & shapes["nSD"])
+    nplus = n_active(shapes)
     pplus = activ & shapes["pSD"]
     extent = db.Region(activ.bbox().enlarged(1, 1))
     pwell = (extent - nwell - shapes["PWell:block"]) + shapes["PWell"]
@@ -237,8 +261,86 @@ def check_metals(shapes, dbu):
     return violations
 
 
+# well spacing
+
+def well_nets(shapes, dbu):
+    """Every merged NWell and nBuLay polygon with the number of its net."""
+    # take N+ taps as the kit LVS derives them
+    conductors = {name: shapes[name] for name in CONDUCTORS if name != "ntap"}
+    conductors["ntap"] = ((n_active(shapes) & shapes["NWell"]) - shapes["GatPoly"]).merged()
+
+    # copy the conductors into a flat cell and extract its nets
+    layout = db.Layout()
+    layout.dbu = dbu
+    cell = layout.create_cell("WELLS")
+    indexes = {}
+    for name in CONDUCTORS:
+        indexes[name] = layout.layer(name)
+        cell.shapes(indexes[name]).insert(conductors[name])
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: extractor.make_layer(indexes[name], name) for name in CONDUCTORS}
+    for name in CONDUCTORS:
+        extractor.connect(layers[name])
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+
+    # The extractor can split long polygons, so the shapes of a net are merged again.
+    wells = {"NWell": [], "nBuLay": []}
+    number = 0
+    for circuit in extractor.netlist().each_circuit():
+        for net in circuit.each_net():
+            number += 1
+            for name, found in wells.items():
+                region = extractor.shapes_of_net(net, layers[name], True).merged()
+                found += [(polygon, number) for polygon in region.each()]
+
+    # A well that the extractor left out is taken as a net of its own.
+    for name, found in wells.items():
+        assigned = db.Region([polygon for polygon, _ in found])
+        for polygon in (shapes[name] - assigned).merged().each():
+            number += 1
+            found.append((polygon, number))
+    return wells
+
+
+def box_gap(first, second):
+    dx = max(0, first.left - second.right, second.left - first.right)
+    dy = max(0, first.bottom - second.top, second.bottom - first.top)
+    return math.hypot(dx, dy)
+
+
+def check_well_space(wells, others, space, same):
+    """Gaps under `space` between polygons of `wells` and `others` on different nets, one per pair."""
+    found = []
+    for index, (polygon, net) in enumerate(wells):
+        start = index + 1 if same else 0
+        for other, other_net in others[start:]:
+            if net == other_net or box_gap(polygon.bbox(), other.bbox()) >= space:
+                continue
+            pairs = db.Region(polygon).separation_check(db.Region(other), space)
+            if pairs.is_empty():
+                continue
+            found.append((pairs.bbox(), min(pair.distance() for pair in pairs.each())))
+    return sorted(found, key=lambda item: (item[0].left, item[0].bottom))
+
+
+def check_wells(shapes, dbu):
+    wells = well_nets(shapes, dbu)
+    nets = {number for found in wells.values() for _, number in found}
+    progress(f"wells: {len(wells['NWell'])} NWell and {len(wells['nBuLay'])} nBuLay regions on {len(nets)} nets")
+
+    violations = {}
+    for rule, layer, other, space in WELL_RULES:
+        found = check_well_space(wells[layer], wells[other], round(space / dbu), layer == other)
+        progress(f"{rule}: {len(found)} violations")
+        violations[rule] = [f"violation {rule} box={box_text(box, dbu)} um space={um(distance, dbu)} um "
+                            f"limit={space:.3f} um" for box, distance in found]
+    return violations
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Check LU.b and the wide-metal spacing rules of SG13G2.")
+    parser = argparse.ArgumentParser(description="Check LU.b, the wide-metal and the well spacing rules of SG13G2.")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell, needed when the file has several")
     args = parser.parse_args()
@@ -259,6 +361,7 @@ def main():
 
     results = {"LU.b": check_latchup(shapes, dbu)}
     results.update(check_metals(shapes, dbu))
+    results.update(check_wells(shapes, dbu))
 
     # print violations, then a summary per rule
     total = 0

@@ -11,11 +11,15 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "pSD": (14, 0),
+    "Via1": (19, 0),
     "IND": (27, 0),
+    "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
+    "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
 }
@@ -38,6 +42,39 @@ def pair(layer, width, gap, length=10.0, neighbour_width=0.2, run=None, y=100.0)
     start = y + (length - run) / 2
     return [(layer, (0.0, y, width, y + length)),
             (layer, (width + gap, start, width + gap + neighbour_width, start + run))]
+
+
+def well(x1, y1, x2, y2, tied=True):
+    """An NWell with a contacted N+ tap whose contact sits 1 um in from the lower left corner."""
+    shapes = [("NWell", (x1, y1, x2, y2))]
+    if tied:
+        shapes += [("Activ", (x1 + 0.5, y1 + 0.5, x1 + 1.5, y1 + 1.5)),
+                   ("Cont", (x1 + 0.92, y1 + 0.92, x1 + 1.08, y1 + 1.08))]
+    return shapes
+
+
+def isolated_well(x, y, size=20.0):
+    """An nBuLay square with an NWell ring 2 um wide set 0.5 um inside its edge, tied like `well`."""
+    left, bottom, right, top = x + 0.5, y + 0.5, x + size - 0.5, y + size - 0.5
+    ring = [("NWell", (left, bottom, right, bottom + 2)), ("NWell", (left, top - 2, right, top)),
+            ("NWell", (left, bottom + 2, left + 2, top - 2)), ("NWell", (right - 2, bottom + 2, right, top - 2))]
+    tap = well(x, y, x + 2.5, y + 2.5)[1:]
+    return [("nBuLay", (x, y, x + size, y + size))] + ring + tap
+
+
+def strap(first, second, metals=("Metal1",)):
+    """A line from the tap contact at `first` to the one at `second`, both lower left well corners at one height."""
+    (x1, y), (x2, _) = first, second
+    shapes = [(metals[-1], (x1 + 0.8, y + 0.8, x2 + 1.2, y + 1.2))]
+
+    # stack pads and vias on both contacts up to the strap metal
+    vias = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
+    for x in (x1, x2):
+        for metal in metals[:-1]:
+            shapes.append((metal, (x + 0.82, y + 0.82, x + 1.18, y + 1.18)))
+        for metal in metals[1:]:
+            shapes.append((vias[metal], (x + 0.905, y + 0.905, x + 1.095, y + 1.095)))
+    return shapes
 
 
 # A contacted substrate tie at x = 0 to 2 and an N+ area 10 um from it, with two narrow Metal1 lines.
@@ -76,6 +113,29 @@ CASES = {
     "tm2_width_5": BASE + pair("TopMetal2", 5.0, 4.5, length=60.0, neighbour_width=2.0),
     "tm2_run_50": BASE + pair("TopMetal2", 6.0, 4.5, length=60.0, neighbour_width=2.0, run=50.0),
     "tm2_in_ind": BASE + pair("TopMetal2", 6.0, 4.5, length=60.0, neighbour_width=2.0) + [("IND", (-1, 99, 7, 161))],
+
+    # NWell pairs with the named gap at x = 5, on different nets unless strapped
+    "nw_b1_179": BASE + well(0, 200, 5, 210) + well(6.79, 200, 11.79, 210),
+    "nw_b1_180": BASE + well(0, 200, 5, 210) + well(6.8, 200, 11.8, 210),
+    "nw_b1_181": BASE + well(0, 200, 5, 210) + well(6.81, 200, 11.81, 210),
+    "nw_b1_untied": BASE + well(0, 200, 5, 210, tied=False) + well(6, 200, 11, 210, tied=False),
+    "nw_b1_corner": BASE + well(0, 200, 5, 210) + well(6.2, 211.2, 11.2, 221.2),
+    "nw_b1_abutted": BASE + well(0, 200, 5, 210) + well(5, 200, 10, 210),
+    "nw_b1_strapped": BASE + well(0, 200, 5, 210) + well(5.7, 200, 10.7, 210) + strap((0, 200), (5.7, 200)),
+    "nw_b1_strapped_metal5": (BASE + well(0, 200, 5, 210) + well(5.7, 200, 10.7, 210)
+                              + strap((0, 200), (5.7, 200), ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"))),
+
+    # nBuLay pairs of 20 um with the named gap at x = 20
+    "nbl_c_319": BASE + isolated_well(0, 300) + isolated_well(23.19, 300),
+    "nbl_c_320": BASE + isolated_well(0, 300) + isolated_well(23.2, 300),
+    "nbl_c_321": BASE + isolated_well(0, 300) + isolated_well(23.21, 300),
+    "nbl_c_strapped": BASE + isolated_well(0, 300) + isolated_well(21.6, 300) + strap((0, 300), (21.6, 300)),
+
+    # an nBuLay of 20 um and a foreign NWell the named gap to its right
+    "nbl_d_21": BASE + isolated_well(0, 400) + well(22.1, 400, 27.1, 420),
+    "nbl_d_22": BASE + isolated_well(0, 400) + well(22.2, 400, 27.2, 420),
+    "nbl_d_23": BASE + isolated_well(0, 400) + well(22.3, 400, 27.3, 420),
+    "nbl_d_strapped": BASE + isolated_well(0, 400) + well(21, 400, 26, 420) + strap((0, 400), (21, 400)),
 
     # inputs that are no layout to judge
     "no_metal1": tie(0, 0, 2, 30) + nplus(10, 10, 12, 20),

@@ -11,7 +11,8 @@ SCRIPT = os.path.join(ROOT, "scripts", "kit_rules.py")
 GENERATOR = os.path.join(os.path.dirname(__file__), "kit_rules_layouts.py")
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
-RULES = ["LU.b", "M1.e", "M1.f", "M2.e", "M2.f", "M3.e", "M3.f", "M4.e", "M4.f", "M5.e", "M5.f", "TM2.bR"]
+RULES = ["LU.b", "M1.e", "M1.f", "M2.e", "M2.f", "M3.e", "M3.f", "M4.e", "M4.f", "M5.e", "M5.f", "TM2.bR", "NW.b1",
+         "NBL.c", "NBL.d"]
 VIOLATION = re.compile(r"^violation (\S+) box=\((\S+) (\S+) (\S+) (\S+)\) um (?:distance|space)=(\S+)")
 SUMMARY = re.compile(r"^summary (\S+) count=(\d+)$")
 
@@ -62,12 +63,20 @@ BROKEN = [
     ("m1_both_wide", "M1.e", (0.5, 100.0, 0.7, 110.0), 0.20),
     ("tm2_45", "TM2.bR", (6.0, 100.0, 10.5, 160.0), 4.50),
 ]
+BROKEN += [
+    ("nw_b1_179", "NW.b1", (5.0, 200.0, 6.79, 210.0), 1.79),
+    ("nw_b1_untied", "NW.b1", (5.0, 200.0, 6.0, 210.0), 1.0),
+    ("nbl_c_319", "NBL.c", (20.0, 300.0, 23.19, 320.0), 3.19),
+    ("nbl_d_21", "NBL.d", (20.0, 400.0, 22.1, 420.0), 2.1),
+]
 BROKEN += [(f"{name}_e_under", f"{rule}.e", (0.5, 100.0, 0.5 + gap, 110.0), gap) for name, rule, gap in METALS]
 BROKEN += [(f"{name}_f_under", f"{rule}.f", (12.0, 100.0, 12.5, 120.0), 0.5) for name, rule, _ in METALS]
 
 CLEAN = ["lu_20", "lu_in_nwell", "lu_isolated_tied", "m1_width_030", "m1_run_1", "m2_width_039", "m2_wide_10_run_10",
          "tm2_50", "tm2_width_5", "tm2_run_50", "tm2_in_ind"]
 CLEAN += [f"{name}_{case}" for name, _, _ in METALS for case in ("e_limit", "f_limit", "f_width_10")]
+CLEAN += ["nw_b1_180", "nw_b1_181", "nw_b1_abutted", "nw_b1_strapped", "nw_b1_strapped_metal5", "nbl_c_320", "nbl_c_321",
+          "nbl_c_strapped", "nbl_d_22", "nbl_d_23", "nbl_d_strapped"]
 
 
 # each rule broken once, with the place and the measured value
@@ -98,6 +107,14 @@ def test_isolated_pwell_needs_its_own_tie(layouts):
     assert code == 1
     assert counts["LU.b"] == 1 and sum(counts.values()) == 1
     assert violations == [("LU.b", (36.0, 10.0, 37.0, 20.0), None)]
+
+
+# NWell corners are measured on the diagonal
+def test_well_corners_are_euclidean(layouts):
+    code, violations, counts = check(layouts / "nw_b1_corner.gds")
+    assert code == 1
+    assert counts == {name: int(name == "NW.b1") for name in RULES}
+    assert [(rule, value) for rule, _, value in violations] == [("NW.b1", pytest.approx(1.697, abs=2e-3))]
 
 
 # top cell

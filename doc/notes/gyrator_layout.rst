@@ -1,21 +1,35 @@
 Gyrator core layout
 ===================
 
-The core of cells/gyrator.spice (two vdta_single and their biasmir, 113 devices) is drawn by layout/gyrator.tcl from the kit's Magic device generators. ``make layout`` runs it and writes build/gds/gyrator.gds, the Magic cells in build/mag and the extracted netlists in build/layout. The capacitor and the zero device stay outside, at port c.
+The core of cells/gyrator.spice (two vdta_single and their biasmir, 113 devices) is drawn by layout/gyrator.tcl from the kit's Magic device generators. ``make layout`` runs it and writes build/gds/gyrator.gds, the Magic cells in build/mag, the extracted netlists in build/layout and the wiring table of one stage. The capacitor and the zero device stay outside, at port c.
 
-Every device is an island of its own with the generator's guard ring. A plain NMOS ties its ring to vss and a plain PMOS to vdd. A bulk-at-source PMOS sits in its own n-well, whose ring is strapped to its source. An isolated NMOS has its p+ ring strapped to its source inside a deep n-well of the isolbox's size, whose n-well ring goes to vdd. Each ring is a substrate or well tie, so every N+ area lies within a few um of a tie (LU.b).
+Floorplan
+---------
 
-Each vdta stage is one row of 28 islands, left to right:
+Each of the four vdta stages is a block of four rows, from the bottom up:
 
-* the followers and clamps on the p input,
-* the PMOS mirrors of the quad (ta, tac, the output copy and its cascode, tb),
-* the quad with a dummy at each end, in the order an, bn, bp, ap in slots of equal width,
-* the NMOS mirrors and the output copy with its cascode,
-* the followers and clamps on the n input.
+.. list-table::
+   :header-rows: 1
 
-Branch a (an and ap) and branch b (bn and bp) then share one centroid: a linear gradient of threshold along the row moves the NMOS and the PMOS of each branch by equal and opposite amounts. The bias mirror is a fifth row.
+   * - Row
+     - Devices
+     - Well
+   * - N
+     - ba, the bb diode and its output copy as one strip, the cascodes bbc and onc
+     - substrate, one p-tap rail below the row
+   * - Wb
+     - clamps and sinks of the followers (NMOS), followers fpu and fnu, quad PMOS ap, bp, ap
+     - an own n-well for each bulk-at-source PMOS, the NMOS with a guard ring to vss
+   * - Wt
+     - followers fpd and fnd, quad NMOS an, bn, an
+     - a deep n-well for each isolated NMOS, its ring to vdd
+   * - P
+     - sinks and clamps (PMOS), the ta diode and its output copy as one strip, the cascodes tac and opc, tb
+     - one n-well with an n-tap rail above the row
 
-Every pin rises on Metal4 into a channel above its row and meets its net's Metal5 track there. The stage's own nets take the lowest tracks, mirror and follower nodes first, because their capacitance sets the excess phase. The ports and the cascode biases run on, to a Metal4 spine at the left, one line a net, ordered so that a quiet net lies on each side of a, b and c. The ports are labelled on the spine.
+The ta diode (four 1.5 um fingers) and its output copy (five) share one strip of nine fingers with a common gate and source, the drains interdigitated as ta, op, ta, op, op. The NMOS side repeats it with the bb diode and its copy. The quad is common-centroid in each device type: the branch a devices are drawn as two halves, one on each side of branch b, so an, bn, an lie in Wt and ap, bp, ap below them in Wb. Every isolated NMOS keeps its deep n-well ring at vdd, which keeps the deep n-well's junction off the quad source. A bulk-at-source PMOS keeps its own n-well, strapped to its source.
+
+A channel lies between each pair of rows. It holds one Metal3 track a net, running only as far as that net's pins in the stage, and every pin drops to its track on Metal2. Where a drop from the row above and a drop from the row below share an x, the net from above takes the higher track. The tracks of the ports and the bias lines (a, b, c, vr, vdd, vss, ib, bn, bnc, bpc, en, en_n) run on to the Metal4 spine at the left, one line a net, where the ports are labelled. The bias mirror is a fifth block of two rows at the top.
 
 .. list-table::
    :header-rows: 1
@@ -23,19 +37,21 @@ Every pin rises on Metal4 into a channel above its row and meets its net's Metal
    * - Figure
      - Value
    * - Size
-     - 190.1 x 128.3 um (gyrator.area_um2 = 24376 in signoff run signoff/gyrator.toml)
+     - 52.7 x 205.5 um (10,832 um2, ``make layout``)
    * - Devices
-     - 113, and 8 dummies
+     - 113, drawn as 265 fingers
    * - Deep n-wells
-     - 8 of 5.0 x 6.28 um, 8 of 5.0 x 8.28 um
+     - 16 of 5.0 x 6.28 um, 4 of 5.88 x 6.28 um
    * - Own n-wells
-     - 8 of 3.44 x 6.72 um, 8 of 3.44 x 12.72 um
+     - 8 of 3.44 x 6.72 um, 8 of 3.44 x 7.72 um, 4 of 4.32 x 7.72 um
+
+The core is 44% of the channel-routed one (24,376 um2) but over the 8,000 um2 aimed at. The channels take about a third of each stage's height, and the isolated wells with their rings set the width of the Wt and Wb rows.
 
 Checks
 ------
 
-signoff run signoff/gyrator.toml runs the kit's DRC (no error), compares the project's extracted netlist with the schematic (pex) and runs the core's own row on that netlist at tt, ss_cold and ff_hot. Its LVS stops on the isolboxes of the schematic (see the note on the isolbox in signoff), so ``make layout-check`` runs the own check that stands in: netgen LVS of the layout against the schematic without its isolbox lines, which matches uniquely, and a comparison of every drawn deep n-well and own n-well with the w and l of its isolbox. It also runs scripts/kit_rules.py for LU.b and the wide-metal spacings, with no violation.
+signoff run signoff/gyrator.toml runs the kit's DRC (no error), compares the project's extracted netlist with the schematic (pex) and runs the core's own row on that netlist at tt, ss_cold and ff_hot. Its LVS stops on the isolboxes of the schematic (see the note on the isolbox in signoff), so ``make layout-check`` runs the own check that stands in: netgen LVS of the layout against the schematic without its isolbox lines, which matches uniquely with 113 devices on each side (netgen adds the parallel halves of the quad), and a comparison of every drawn deep n-well and own n-well with the w and l of its isolbox. It also runs scripts/kit_rules.py for LU.b, the wide-metal spacings and the well spacings NW.b1, NBL.c and NBL.d, with no violation.
 
-The extracted netlist build/layout/gyrator.spice is Magic's flat extraction with capacitance, with the ports in the schematic's order, and with the kit's junctions that Magic does not extract, added by scripts/core_netlist.py at the drawn sizes: an isolbox for each deep n-well and, for each own n-well, an isolbox whose p-well terminal is tied to its n-well (the kit's ddnwpsub alone).
+The extracted netlist build/layout/gyrator.spice is Magic's flat extraction with capacitance, with the ports in the schematic's order, the parallel fingers of each device merged into one device, and the kit's junctions that Magic does not extract, added by scripts/core_netlist.py at the drawn sizes: an isolbox for each deep n-well and, for each own n-well, an isolbox whose p-well terminal is tied to its n-well (the kit's ddnwpsub alone). The two halves of a quad branch give two wells of one net, which the script numbers.
 
 The picture doc/gyrator_layout.png is drawn from the GDS by scripts/layout_png.py (``make layout-png``).

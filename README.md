@@ -17,7 +17,7 @@ almgyr is a 10 MHz sixth-order Butterworth receive filter for a single-pair Ethe
 
 ## Results
 
-The gyrator core is drawn (layout/gyrator.tcl, 190.1 x 128.3 um, 24376 um2). Every filter figure below comes from the extracted netlist of the core, three times, with every other block from its schematic with estimated wire loads, from the named bench of `signoff/almgyr.toml` (`signoff sim` at each corner) on the cells and layout as committed, after the trim search at each corner. The core's own figures come from `signoff run signoff/gyrator.toml`: zero DRC errors, the extracted netlist accepted by its pex check (2843 fF of wiring), and the core's row. signoff's LVS cannot read the isolboxes of the schematic, so that item stands in `signoff/pending` with a 'tool:' reason, and `make layout-check` runs the own check in its place: netgen LVS matches uniquely (113 devices), every drawn well equals its isolbox, and scripts/kit_rules.py finds no LU.b or wide-metal spacing violation. The limits are the specification's, except the project rows. The thd bench leaves out the sequencer's clock power, about 42 uW at the fast corner with default activity (flow, logic_power_uw).
+The gyrator core is drawn (layout/gyrator.tcl, 190.1 x 128.3 um, 24376 um2). Every filter figure below comes from the extracted netlist of the core, three times, with every other block from its schematic with estimated wire loads, from the named bench of `signoff/almgyr.toml` (`signoff sim` at each corner) on the cells and layout as committed, after the trim search at each corner. The core's own figures come from `signoff run signoff/gyrator.toml`: zero DRC errors, the extracted netlist accepted by its pex check (2843 fF of wiring), and the core's row. signoff's LVS cannot read the isolboxes of the schematic, so that item stands in `signoff/pending` with a 'tool:' reason, and `make layout-check` runs the own check in its place: netgen LVS matches uniquely (113 devices), every drawn well equals its isolbox, and scripts/kit_rules.py finds no LU.b, wide-metal spacing or well spacing violation. The limits are the specification's, except the project rows. The thd bench leaves out the sequencer's clock power, about 42 uW at the fast corner with default activity (flow, logic_power_uw).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The project needs the tools of the chip machine: ngspice 45 with the IHP SG13G2 
 | `make` | runs the main benches at the typical corner and prints the results table |
 | `make test` | builds the sequencer's simulation and flow from source, runs the measurement tests and the logic testbench, draws and checks the gyrator core, then `signoff run` whole on every configuration in signoff/ (almgyr.toml, gyrator.toml and crossings.toml) |
 | `make layout` | draws the gyrator core in Magic (build/gds/gyrator.gds, build/mag) and writes its extracted netlist, build/layout/gyrator.spice, which every filter bench simulates |
-| `make layout-check` | the project's own checks of the core: netgen LVS against the schematic without its isolboxes, each drawn well against its isolbox, and the LU.b and wide-metal spacing rules (scripts/kit_rules.py) |
+| `make layout-check` | the project's own checks of the core: netgen LVS against the schematic without its isolboxes, each drawn well against its isolbox, and the LU.b, wide-metal spacing and different-net well spacing rules (scripts/kit_rules.py) |
 | `make layout-png` | redraws doc/gyrator_layout.png from the GDS |
 | `make vdta-bench` | the vdta block bench at tt, ss_cold and ff_hot |
 | `make sweep` | the cutoff at all eight trim codes at every corner and at both temperature extremes of the passives, each code that oscillates reported |
