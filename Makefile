@@ -34,7 +34,9 @@ test: cosim flow unit logic layout-check signoff
 # the drawn gyrator core: GDS, Magic cells, extracted netlists, and the netlist that the benches take
 layout:
 	@mkdir -p build
+	rm -f build/gds/gyrator.gds build/layout/gyrator_lvs.spice build/layout/gyrator_pex.spice build/layout/gyrator.spice
 	$(MAGIC) layout/gyrator.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@! grep -B2 '^Error' build/layout.log
 	@grep '^gyrator:' build/layout.log
 	$(PYTHON_EXE) scripts/core_netlist.py build/layout/gyrator_pex.spice build/gds/gyrator.gds \
 	  cells/gyrator.spice build/layout/gyrator.spice
@@ -75,12 +77,15 @@ sweep:
 	$(SIGNOFF) sim $(CONFIG) sweep --corner ss_cold --at temp=105 --samples 0 || status=1; \
 	exit $$status
 
-# ac bench over 30 mismatch samples at tt, with the untrimmed cutoff's spread
-# signoff sim exits non-zero while a row is missed (f3db_untrimmed_sigma stands in signoff/pending),
-# so its rows are printed and the record is still made; the script fails on a missing or garbled run
+# ac bench over 30 mismatch samples at tt and at ff_hot, with the untrimmed cutoff's spread
+# Each run is held at its corner's own temperature with --at, so that the rows at the temperature
+# extremes add no samples of their own. signoff sim exits non-zero while a row is missed, so its
+# rows are printed and the record is still made; the script fails on a missing or garbled run.
 mismatch:
-	-$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 30 --out build/mismatch
-	$(PYTHON) scripts/mismatch.py build/mismatch/spec/ac
+	-$(SIGNOFF) sim $(CONFIG) ac --corner tt --at temp=27 --samples 30 --out build/mismatch/tt
+	$(PYTHON) scripts/mismatch.py build/mismatch/tt/spec/ac
+	-$(SIGNOFF) sim $(CONFIG) ac --corner ff_hot --at temp=105 --samples 30 --out build/mismatch/ff_hot
+	$(PYTHON) scripts/mismatch.py build/mismatch/ff_hot/spec/ac
 
 # each block's shortest bench and the filter's ac and wake at the six crossings, outside CI
 # Every run is kept in build/crossings; the target fails at the end if any bench failed to run or

@@ -31,7 +31,7 @@ XCw_b b 0 cparasitic c=20f
 * add the capacitor and zero device of gyrator 1
 Vsense_c c ct dc 0 ac 0
 XCg ct cb cap_cmim w=37.6u l=37.6u
-XMzero cb bn 0 0 sg13_hv_nmos w=31.7u l=1u ng=2 as=7.13p ad=6.02p ps=38.0u pd=33.6u
+XMzero cb bn 0 0 sg13_hv_nmos w=19.34u l=1u ng=2 as=4.35p ad=3.67p ps=25.64u pd=21.24u
 XCw_c ct 0 cparasitic c=10f
 XCw_cb cb 0 cparasitic c=5f
 XCw_bn bn 0 cparasitic c=5f

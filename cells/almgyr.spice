@@ -38,28 +38,28 @@ XCvc vc vss cap_cmim w=19.87u l=19.87u ; 0.6 pF puts the loop of vdta_m1 and vdt
 Xg1 vdd vss n1 n3 c1 vmid ib_g1 en en_n bn_g1 gyrator
 Xg2 vdd vss n3 n5 c2 vmid ib_g2 en en_n bn_g2 gyrator
 Xg3 vdd vss n5 n6 c3 vmid ib_g3 en en_n bn_g3 gyrator
-XC1 n1 vss cap_cmim w=22.71u l=22.71u ; 0.82 pF less 53 fF of vdta terminals, switch and wire, less 89 fF of the drawn core
-XC3 n3 vss cap_cmim w=45.39u l=45.39u ; 3.21 pF less 45 fF, less 249 fF of two drawn cores (3.07 pF of the ladder, raised 4.5% for the load at n6)
-XC5 n5 vss cap_cmim w=42.36u l=42.36u ; 2.56 pF less 45 fF, less 249 fF of two drawn cores (2.25 pF, raised 14%)
-XCg1 c1 cb1 cap_cmim w=37.6u l=37.6u ; 2.15 pF less 41 fF and 266 fF of the drawn core, 215 uH at 100 uS (2.25 pF, lowered 4.5%)
-XCg2 c2 cb2 cap_cmim w=44.24u l=44.24u ; 3.07 pF less 41 fF and 266 fF, 307 uH
-XCg3 c3 cb3 cap_cmim w=36.0u l=36.0u ; 1.43 pF less 41 fF and 266 fF, 143 uH (0.82 pF, raised 75%)
+XC1 n1 vss cap_cmim w=22.71u l=22.71u ; 0.86 pF less 53 fF of vdta terminals, switch and wire, less 27 fF of the drawn core (0.82 pF of the ladder, raised 4.5%)
+XC3 n3 vss cap_cmim w=45.39u l=45.39u ; 3.21 pF less 45 fF, less 66 fF of two drawn cores (3.07 pF of the ladder, raised 4.5%)
+XC5 n5 vss cap_cmim w=42.36u l=42.36u ; 2.81 pF less 45 fF, less 66 fF of two drawn cores (2.25 pF, raised 25%)
+XCg1 c1 cb1 cap_cmim w=37.6u l=37.6u ; 2.25 pF less 41 fF and 87 fF of the drawn core, 225 uH at 100 uS
+XCg2 c2 cb2 cap_cmim w=44.24u l=44.24u ; 3.07 pF less 41 fF and 87 fF, 307 uH
+XCg3 c3 cb3 cap_cmim w=36.0u l=36.0u ; 2.08 pF less 41 fF and 87 fF, 208 uH (0.82 pF, raised 153%)
 
-* The ladder's values are those of the Butterworth ladder retuned for what sits at n6: about
-* 210 fF of port wiring, terminals and switch, and the damper below. Each inductor's zero also
-* levels its capacitor's admittance off above 50 MHz. Left at the plain Butterworth values, these
-* cost about 2 dB at 20 MHz. A search over the capacitors with the whole filter, in AC runs from
-* the running state at tt, ff_hot and ss_cold with 105 C, took C3 and C5 up, Cg1 down and Cg3 up,
-* for a stopband that falls faster with the passband no further from the Butterworth curve.
+* The ladder's values are those of the Butterworth ladder retuned for what the drawn core leaves
+* at n6 (about 90 fF of port wiring, terminals and switch, and the damper below) and for the
+* zeros, which level each gyrator capacitor's admittance off above about 80 MHz. A search over the
+* capacitors with the whole filter, in AC runs from the running state at the three corners and
+* both temperature extremes, took C1, C5 and Cg1 up a little and Cg3 up by half again, for a
+* stopband that falls faster with the passband no further from the Butterworth curve.
 
 * cancel the gyrators' excess phase
 * Each gyrator capacitor returns to vss through an nmos in triode whose gate sits on its gyrator's
 * bias line, so the zero's RC moves with 1/gm of the bias diode. That follows the lag of the
 * vdta poles over corners and codes, where a poly resistor would move the wrong way. Each zero device is
-* about 3.0 ns at tt, code 4 (a 1u/1u device reads 30 kohm there), to cancel the lag of the drawn core.
-XMzero1 cb1 bn_g1 vss vss sg13_hv_nmos w=31.7u l=1u ng=2 as=7.13p ad=6.02p ps=38.00u pd=33.60u ; width in proportion to the drawn capacitor, so every zero has one time constant
-XMzero2 cb2 bn_g2 vss vss sg13_hv_nmos w=43.42u l=1u ng=2 as=9.77p ad=8.25p ps=49.72u pd=45.32u
-XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=29.2u l=1u ng=2 as=6.57p ad=5.55p ps=35.50u pd=31.10u
+* about 2.0 ns at tt, code 4 (a 1u/1u device reads 30 kohm there), to cancel the lag of the drawn core.
+XMzero1 cb1 bn_g1 vss vss sg13_hv_nmos w=19.34u l=1u ng=2 as=4.35p ad=3.67p ps=25.64u pd=21.24u ; width in proportion to the drawn capacitor, so every zero has one time constant
+XMzero2 cb2 bn_g2 vss vss sg13_hv_nmos w=26.49u l=1u ng=2 as=5.96p ad=5.03p ps=32.79u pd=28.39u
+XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=17.81u l=1u ng=2 as=4.01p ad=3.38p ps=24.11u pd=19.71u
 
 * hold the ladder out of its large-signal oscillation
 * A large disturbance (1 to 3 pC into n6, or a power-up without the hold) can throw the ladder into

@@ -15,7 +15,7 @@
 * (7.2 to 9.6%, from the cutoff's slope of 0.86 against R in ln). R spans 0.686 in ln from code 0
 * to code 7, so the cutoff spans about 0.59: the spread over the corners and temperature
 * extremes with 10% left at each end code.
-.param r4=13.85k
+.param r4=14.0k
 .param ron=35
 .param ronshunt=175
 .param rsheet=260
@@ -93,103 +93,103 @@ XMmiden midlow en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.
 
 * replica biasmir copies
 XMrout1 rbp servo_fb vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as an output
-XMrdp1 rbp rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdp
-XMrcp1 rbn rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMcp
-XMrdn1 rbn rbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdn
+XMrdp1 rbp rbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdp
+XMrcp1 rbn rbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMcp
+XMrdn1 rbn rbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdn
 XMrout2 rbp servo_fb vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as an output
-XMrdp2 rbp rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdp
-XMrcp2 rbn rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMcp
-XMrdn2 rbn rbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdn
+XMrdp2 rbp rbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdp
+XMrcp2 rbn rbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMcp
+XMrdn2 rbn rbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdn
 XMrout3 rbp servo_fb vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as an output
-XMrdp3 rbp rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdp
-XMrcp3 rbn rbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMcp
-XMrdn3 rbn rbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdn
+XMrdp3 rbp rbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMdp
+XMrcp3 rbn rbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XMcp
+XMrdn3 rbn rbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMdn
 
 * pmos follower copies
-XMrsp1 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrsp1 rpu rbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
 XMrfp1 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
 XCnwfp1 rpu vss cparasitic c=10.6f
-XMrsp2 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrsp2 rpu rbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
 XMrfp2 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
 XCnwfp2 rpu vss cparasitic c=10.6f
-XMrsp3 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrsp3 rpu rbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
 XMrfp3 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
 XCnwfp3 rpu vss cparasitic c=10.6f
-XMrsp4 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrsp4 rpu rbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
 XMrfp4 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
 XCnwfp4 rpu vss cparasitic c=10.6f
-XMrsp5 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrsp5 rpu rbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
 XMrfp5 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
 XCnwfp5 rpu vss cparasitic c=10.6f
-XMrsp6 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrsp6 rpu rbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
 XMrfp6 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
 XCnwfp6 rpu vss cparasitic c=10.6f
-XMrsp7 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrsp7 rpu rbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
 XMrfp7 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
 XCnwfp7 rpu vss cparasitic c=10.6f
-XMrsp8 rpu rbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
+XMrsp8 rpu rbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMs1pu
 XMrfp8 vss mid rpu rpu sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as XMf1pu
 XCnwfp8 rpu vss cparasitic c=10.6f
 
 * nmos follower copies
-XMrsn1 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn1 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn1 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn1 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn2 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn2 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn2 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn2 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn3 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn3 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn3 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn3 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn4 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn4 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn4 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn4 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn5 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn5 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn5 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn5 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn6 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn6 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn6 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn6 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn7 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn7 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn7 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn7 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn8 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn8 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn8 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn8 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn9 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn9 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn9 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn9 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn10 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn10 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn10 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn10 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn11 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn11 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn11 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn11 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn12 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn12 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn12 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn12 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn13 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn13 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn13 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn13 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn14 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn14 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn14 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn14 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn15 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn15 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn15 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn15 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn16 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn16 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn16 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn16 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn17 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn17 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn17 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn17 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn18 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn18 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn18 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn18 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn19 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn19 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn19 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn19 rnd vdd vss isolbox w=5u l=6.28u
-XMrsn20 rnd rbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMs1pd
+XMrsn20 rnd rbn vss vss sg13_hv_nmos w=2.3u l=2u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as XMs1pd
 XMrfn20 vdd mid rnd rnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMf1pd
 XDifn20 rnd vdd vss isolbox w=5u l=6.28u
 

@@ -375,3 +375,48 @@ The landed design with the drawn core was run from a clone whose path has capita
      - serious
      - C3, C5, Cg1 and Cg3 retuned on the whole filter for the load at n6 (see the note on the ladder's values): 32.8 dB or more at 20 MHz at every corner and extreme with no mismatch.
      - attenuation_20mhz and its rows at the extremes and over mismatch; passband_deviation and its rows.
+
+Review of the compact core
+--------------------------
+
+The review read the channel-routed core's extraction node by node, with the devices' own capacitance from an operating point at tt, and worked the plan's sigma budget through to the end codes at the temperature extremes. A run named here is a bench of ``signoff/almgyr.toml`` on the extracted core unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G6
+     - The channel-routed core put 35 to 45 fF of wiring on each mirror and follower node, 70 to 90% of it on the Metal5 channel and the spine, so each transconductor lagged 8.7 and 7.6 degrees at tt against 4.5 and 3.2 on the schematic. The 3.0 ns zero that cancelled it cost stopband (27.7 dB over 50 samples at tt) and the deviation reached 1.43 dB at ff_hot.
+     - serious
+     - The core was drawn again in four rows a stage with shared wells, the mirror diodes and copies as shared strips, the quad in common-centroid halves and short Metal3 channels, 10,833 um2 against 24,376. Inner nodes carry 4.5 to 25.6 fF, the lag is 7.19 and 6.40 degrees at tt, and the zeros are about 2.4 ns (see the notes on the gyrator core layout and on the schematic against the extracted core). The 12 fF aim is missed on eight nodes of the stage and the 8,000 um2 aim on the area, each with its reason in those notes.
+     - The wiring table of ``make layout``; inductor_phase_10mhz in ``signoff/gyrator.toml``; passband_deviation_mismatch and attenuation_20mhz_mismatch at the three corners and at ff_hot with -40 C.
+   * - G7
+     - Wells of different nets sit closer in a compact floorplan, and the kit's deck passed 0.4 um between two n-wells on different nets where NW.b1 asks 1.8 um.
+     - serious
+     - scripts/kit_rules.py holds NW.b1, NBL.c and NBL.d by the nets of the wells. The planted layout fault puts a quad well 0.9 um from the other branch's well. signoff's DRC misses it, so the fault stands in signoff/pending with a 'tool:' reason.
+     - tests/test_kit_rules.py (layouts of known answer on both sides of each rule); tests/test_layout_fault.py; ``make layout-check``.
+   * - H1
+     - With the replica and loop shares cut, 3.2 to 3.9% of untrimmed sigma would remain at tt, about 1.65 times that at code 0 with fast passives at -40 C, so a 10% end-code margin is only 1.5 to 1.8 sigma and a 3sigma row on code 0 reads about 11.4 MHz.
+     - serious
+     - It read 11.61 MHz on the compact core as first drawn (sigma 5.6% at code 0 there, 3.51% untrimmed at tt). The vdta's mirrors, the biasmir and the follower sinks were sized against mismatch (see the note on the mismatch sizing of the vdta): 2.12% untrimmed at tt, 3.4% at code 0 at the fast extreme. The trim's span was widened and r4 placed on the compact core (see the note on the trim law).
+     - f3db_untrimmed_sigma; f3db_code0_mismatch_fast_passives_cold and f3db_code7_mismatch_slow_passives_hot (3sigma over ten samples); ``make mismatch`` at tt and ff_hot.
+   * - K1
+     - Found on the way: with the core's lag cut, the 3.0 ns zeros over-compensated every gyrator (3.4 degrees at tt, 5.4 at ss_cold), and the biasmir diode at 2 um then lowered every zero device's resistance by 1.4 times.
+     - serious
+     - The zero devices were narrowed twice, for about 2.4 ns at tt. The lag still spreads by about 3.6 degrees from ss_cold to ff_hot, which the zero does not follow, so the zero is set for -3.4 degrees at ff_hot and 0.2 at ss_cold, where the filter's deviation over mismatch is least.
+     - inductor_phase_10mhz at the three corners; passband_deviation_mismatch.
+   * - K2
+     - Found on the way: the cutoff's spread over the corners and temperature extremes grew from 0.49 to 0.63 in ln at code 4, most of it at the fast extreme, and code 0 at ff_hot with -40 C read 11.05 MHz, above the window.
+     - serious
+     - The trim's span of R widened from 0.686 to 0.770 in ln and r4 moved to 13.85 kohm. Steps are now 7.5 to 11.4%, coarser than the specification's "about 8%", but each stays under the window's width.
+     - f3db_fast_passives_cold and f3db_slow_passives_hot; the sweeps of the datasheet's trim table.
+   * - K3
+     - Found on the way: a script error in layout/gyrator.tcl left Magic's exit status at 0, so ``make layout`` went on with the previous run's GDS and netlists.
+     - minor
+     - The target deletes the previous outputs first and fails on any "Error" line of the layout log.
+     - ``make layout``.

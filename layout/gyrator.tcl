@@ -389,20 +389,20 @@ proc stage {s p n o} {
   global y row_up row_down row_x0 rail_height
 
   set nrow [list \
-    [list ${s}_ba n 4 0.5 4 [list vss ba$s vss ba$s vss] ba$s {} [list vss r ba$s u] 0.6] \
-    [list ${s}_bo n 9 0.5 9 [list vss bbc$s vss on$s vss bbc$s vss on$s vss on$s] bb$s {} [list vss r bbc$s u on$s u bb$s u] 0.6] \
-    [list ${s}_bbc n 4 0.5 4 [list bbc$s bb$s bbc$s bb$s bbc$s] bnc {} [list bbc$s u bb$s u bnc u] 0.6] \
+    [list ${s}_ba n 4 1 4 [list vss ba$s vss ba$s vss] ba$s {} [list vss r ba$s u] 0.6] \
+    [list ${s}_bo n 9 1 9 [list vss bbc$s vss on$s vss bbc$s vss on$s vss on$s] bb$s {} [list vss r bbc$s u on$s u bb$s u] 0.6] \
+    [list ${s}_bbc n 2 0.5 2 [list bbc$s bb$s bbc$s] bnc {} [list bbc$s u bb$s u bnc u] 0.6] \
     [list ${s}_onc n 5 0.5 5 [list on$s $o on$s $o on$s $o] bnc {} [list on$s u $o u bnc u] 0.6] \
   ]
   set wb [list \
     [list ${s}_cpu nr 0.5 0.45 1 [list pu$s vss] en_n vss [list pu$s u vss d en_n d] 1.2] \
-    [list ${s}_spd nr 2 1 1 [list pd$s vss] bn vss [list pd$s u vss d bn d] 1.2] \
+    [list ${s}_spd nr 2.3 2 1 [list pd$s vss] bn vss [list pd$s u vss d bn d] 1.6] \
     [list ${s}_fpu pw 4 0.5 1 [list vss pu$s] $p pu$s [list vss d pu$s u $p u] 1.9] \
     [list ${s}_ap1 pw 5 0.5 1 [list ba$s sa$s] nd$s sa$s [list ba$s d sa$s u nd$s u] 1.9] \
     [list ${s}_bp pw 10 0.5 2 [list bb$s sb$s bb$s] pd$s sb$s [list bb$s d sb$s u pd$s u] 1.9] \
     [list ${s}_ap2 pw 5 0.5 1 [list ba$s sa$s] nd$s sa$s [list ba$s d sa$s u nd$s u] 1.9] \
     [list ${s}_fnu pw 4 0.5 1 [list vss nu$s] $n nu$s [list vss d nu$s u $n u] 1.2] \
-    [list ${s}_snd nr 2 1 1 [list nd$s vss] bn vss [list nd$s u vss d bn d] 1.2] \
+    [list ${s}_snd nr 2.3 2 1 [list nd$s vss] bn vss [list nd$s u vss d bn d] 1.2] \
     [list ${s}_cnu nr 0.5 0.45 1 [list nu$s vss] en_n vss [list nu$s u vss d en_n d] 1.2] \
   ]
   set wt [list \
@@ -413,14 +413,14 @@ proc stage {s p n o} {
     [list ${s}_fnd iso 2 0.5 1 [list vdd nd$s] $n nd$s [list vdd u nd$s ud $n d] 1.5] \
   ]
   set prow [list \
-    [list ${s}_spu p 4 1 1 [list pu$s vdd] ib {} [list pu$s d ib d vdd r] 0] \
+    [list ${s}_spu p 4 2 1 [list pu$s vdd] ib {} [list pu$s d ib d vdd r] 0] \
     [list ${s}_cpd p 0.5 0.45 1 [list pd$s vdd] en {} [list pd$s d en d vdd r] 0] \
-    [list ${s}_to p 13.5 0.45 9 [list vdd tac$s vdd op$s vdd tac$s vdd op$s vdd op$s] ta$s {} [list vdd r tac$s d op$s d ta$s d] 0] \
-    [list ${s}_tac p 6 0.45 4 [list tac$s ta$s tac$s ta$s tac$s] bpc {} [list tac$s d ta$s d bpc d] 0] \
+    [list ${s}_to p 9 0.6 9 [list vdd tac$s vdd op$s vdd tac$s vdd op$s vdd op$s] ta$s {} [list vdd r tac$s d op$s d ta$s d] 0] \
+    [list ${s}_tac p 3 0.45 2 [list tac$s ta$s tac$s] bpc {} [list tac$s d ta$s d bpc d] 0] \
     [list ${s}_opc p 7.5 0.45 5 [list op$s $o op$s $o op$s $o] bpc {} [list op$s d $o d bpc d] 0] \
-    [list ${s}_tb p 6 0.45 4 [list vdd tb$s vdd tb$s vdd] tb$s {} [list vdd r tb$s d] 0] \
+    [list ${s}_tb p 4 0.6 4 [list vdd tb$s vdd tb$s vdd] tb$s {} [list vdd r tb$s d] 0] \
     [list ${s}_cnd p 0.5 0.45 1 [list nd$s vdd] en {} [list nd$s d en d vdd r] 0] \
-    [list ${s}_snu p 4 1 1 [list nu$s vdd] ib {} [list nu$s d ib d vdd r] 0] \
+    [list ${s}_snu p 4 2 1 [list nu$s vdd] ib {} [list nu$s d ib d vdd r] 0] \
   ]
 
   # N row over its p-tap rail
@@ -469,15 +469,15 @@ stage b2 vr b c
 
 # local bias mirror: PMOS row over a channel over an NMOS row
 set nrow [list \
-  [list m_dn n 4 1 1 {bn vss} bn {} {bn u vss r} 0.6] \
-  [list m_cpn n 1 1 1 {bpc vss} bn {} {bpc u vss r bn u} 0.6] \
+  [list m_dn n 4 2 1 {bn vss} bn {} {bn u vss r} 0.6] \
+  [list m_cpn n 1 2 1 {bpc vss} bn {} {bpc u vss r bn u} 0.6] \
   [list m_sn1 n 1.3 0.5 1 {bncm vss} bncm {} {bncm u vss r} 0.6] \
   [list m_sn2 n 1.3 0.5 1 {bnc bncm} bnc {} {bnc u bncm u} 0.6] \
 ]
 set prow [list \
-  [list m_dp p 8 1 1 {ib vdd} ib {} {ib d vdd r} 0] \
-  [list m_cp p 8 1 1 {bn vdd} ib {} {bn d ib d vdd r} 0] \
-  [list m_cn p 2 1 1 {bnc vdd} ib {} {bnc d ib d vdd r} 0] \
+  [list m_dp p 8 2 1 {ib vdd} ib {} {ib d vdd r} 0] \
+  [list m_cp p 8 2 1 {bn vdd} ib {} {bn d ib d vdd r} 0] \
+  [list m_cn p 2 2 1 {bnc vdd} ib {} {bnc d ib d vdd r} 0] \
   [list m_sp1 p 2 0.45 1 {bpcm vdd} bpcm {} {bpcm d vdd r} 0] \
   [list m_sp2 p 2 0.45 1 {bpc bpcm} bpc {} {bpc d bpcm d} 0] \
 ]

@@ -8,7 +8,7 @@ import re
 import sys
 
 FIGURES = ("f3db_mhz", "dev_db", "atten20_db", "gain_db", "code", "f3db_code4_mhz", "recovery_us")
-SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
+SAMPLE_FOLDER = re.compile(r"^([\w.\-]+)_sample_(\d+)$")
 TARGET_MHZ = 10.0
 
 
@@ -47,11 +47,15 @@ def read_samples(folder):
         names = os.listdir(folder)
     except OSError as error:
         raise RecordError(f"cannot read {folder}: {error}")
-    samples = {}
-    for name in names:
-        match = SAMPLE_FOLDER.match(name)
-        if match:
-            samples[int(match.group(2))] = read_figures(os.path.join(folder, name, "command.log"))
+    found = [(match.group(1), int(match.group(2)), name)
+             for name in names for match in [SAMPLE_FOLDER.match(name)] if match]
+
+    # a run at one corner may also hold samples at a temperature extreme, which must not be pooled
+    conditions = sorted({condition for condition, _, _ in found})
+    if len(conditions) > 1:
+        raise RecordError(f"{folder} holds samples of {len(conditions)} conditions ({', '.join(conditions)}); "
+                          "run the bench at one, with --at")
+    samples = {number: read_figures(os.path.join(folder, name, "command.log")) for _, number, name in found}
     if len(samples) < 2:
         raise RecordError(f"{folder} holds {len(samples)} mismatch samples, at least 2 are needed")
     return samples
@@ -94,7 +98,7 @@ def summary(samples):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folder", help="the ac bench's run folder, holding tt_sample_N/command.log")
+    parser.add_argument("folder", help="the ac bench's run folder, holding CONDITION_sample_N/command.log")
     arguments = parser.parse_args()
     print(f"mismatch: reading {arguments.folder}", flush=True)
     try:

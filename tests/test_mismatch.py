@@ -12,11 +12,11 @@ import mismatch  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def write_samples(folder, rows):
+def write_samples(folder, rows, condition="tt"):
     """One command.log a sample, as the ac bench prints it."""
     for number, (f3db, dev, atten, code, untrimmed, gain, *rest) in enumerate(rows, 1):
         recovery = rest[0] if rest else 0.4
-        sample = folder / f"tt_sample_{number}"
+        sample = folder / f"{condition}_sample_{number}"
         sample.mkdir()
         (sample / "command.log").write_text(
             "ladder: running ac_code4\n"
@@ -92,3 +92,17 @@ def test_nan_figure_fails(tmp_path):
     log.write_text(log.read_text().replace("dev_db = 0.1", "dev_db = nan"))
     with pytest.raises(mismatch.RecordError):
         mismatch.read_samples(folder)
+
+
+def test_samples_at_a_named_temperature(tmp_path):
+    folder = write_samples(tmp_path, ROWS, condition="ff_hot_temp_105.0")
+    result = mismatch.summary(mismatch.read_samples(folder))
+    assert result["count"] == 3
+    assert result["worst"]["atten20_db"] == 3
+
+
+def test_two_conditions_are_not_pooled(tmp_path):
+    write_samples(tmp_path, ROWS)
+    (tmp_path / "tt_temp_-40_sample_1").mkdir()
+    with pytest.raises(mismatch.RecordError, match="2 conditions"):
+        mismatch.read_samples(str(tmp_path))

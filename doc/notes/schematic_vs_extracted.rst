@@ -104,3 +104,100 @@ The core's wiring on each port, from build/layout/gyrator.spice (every capacitor
      - 2843
 
 The ladder capacitors take off the wiring on a, b and c (see cells/almgyr.spice). The larger change is inside the core: 35 to 45 fF on each mirror and follower node, which is the subject of the note on the lag of the drawn core.
+
+Compact core
+------------
+
+``make layout`` prints the wiring of each inner node of stage a1 of the compact core (every capacitor of build/layout/gyrator.spice on the net, couplings counted in full) and of the ports. The channel-routed core's figures are those of the same sum on its extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Compact core (fF)
+     - Channel-routed core (fF)
+     - Reason where over 12 fF (40 fF a port)
+   * - ta
+     - 17.2
+     - 36.5
+     - drains of both halves of an, one on each side of bn, and the strip's gate
+   * - tb
+     - 8.5
+     - 20.3
+     -
+   * - ba
+     - 13.7
+     - 20.3
+     - drains of both halves of ap
+   * - bb
+     - 16.4
+     - 39.0
+     - the strip's gate and the cascode's drain in the N row, bp's drain in Wb
+   * - pu
+     - 25.6
+     - 37.2
+     - gates of both halves of an, in both channels beside the Wt row, and its sink in the P row
+   * - pd
+     - 14.2
+     - 37.8
+     - its clamp in the P row, its sink and bp's gate in Wb
+   * - nu
+     - 16.3
+     - 40.6
+     - as pd
+   * - nd
+     - 17.8
+     - 35.3
+     - gates of both halves of ap
+   * - sa
+     - 17.4
+     - 19.1
+     - sources and rings of both halves of branch a
+   * - sb
+     - 12.4
+     - 17.1
+     - guard rings of bn and bp
+   * - tac, bbc, op, on
+     - 4.5, 6.5, 7.6, 9.3
+     -
+     -
+   * - a, b
+     - 30.8, 40.4
+     - 90.7, 161
+     - b is over by 0.4 fF
+   * - c
+     - 91.8
+     - 274
+     - four stages reach it, over the spine's full height; it is the gyrator capacitor's node, and the capacitor is drawn that much smaller
+   * - vr
+     - 58.3
+     - 207
+     - four stages reach it; it is the reference buffer's low-impedance output
+
+The lag of each transconductor of the core at 10 MHz (model bench, ``signoff sim signoff/almgyr.toml model --corner C --samples 0``, core_gm1_phase_deg and core_gm2_phase_deg, taken from the core itself), beside the schematic vdta's own lag without wiring from the same runs (gm1 from p and from n):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm1, core (deg)
+     - gm2, core (deg)
+     - schematic vdta, p and n (deg)
+     - channel-routed core, gm1 and gm2 (deg)
+   * - tt
+     - 7.19
+     - 6.40
+     - 3.37, 4.85
+     - 8.7, 7.6
+   * - ss_cold
+     - 6.02
+     - 5.33
+     - 2.76, 4.03
+     -
+   * - ff_hot
+     - 8.52
+     - 7.66
+     - 4.10, 5.75
+     - 9.9, 8.8
+
+The compact core lags 1.1 to 1.5 degrees less than the channel-routed one, though its mirrors are now longer against mismatch (see the note on the mismatch sizing of the vdta), which costs about 0.3 to 0.4 degree of the gain. The model's cutoff agrees with the transistors within 1.15, 2.28 and 0.33% at tt, ss_cold and ff_hot in the same runs.

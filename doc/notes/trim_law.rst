@@ -63,3 +63,24 @@ With the clamps, the damper at n6 and the retuned ladder (see the note on the la
 r4 stays 12.72 kohm. The end-code figures come from ``signoff sim signoff/almgyr.toml ac --corner C --samples 0`` at ff_hot and ss_cold, whose rows at the temperature extremes run the ac bench at ff_hot with -40 C and at ss_cold with 105 C.
 
 The sweeps of the datasheet's trim table (``signoff sim signoff/almgyr.toml sweep``, the three corners and both extremes) read steps of 7.0 to 10.05%: the step from code 6 to 7 at tt and at ff_hot with -40 C is 10.04%, and from code 5 to 6 at ss_cold 10.05%, a little over the 10% aimed at, because the cutoff's slope against R at the high codes is somewhat steeper than the 0.86 of the fit. The fit was not redone for it.
+
+Span and r4 on the compact core
+-------------------------------
+
+On the compact core, with the ladder retuned for it and the zeros at about 2.4 ns, the cutoff at code 4 spreads from 15.28 MHz (ff_hot with -40 C) to 8.14 MHz (ss_cold with 105 C), 0.63 in ln against 0.49 on the channel-routed core, and code 0 at ff_hot with -40 C read 11.05 MHz, above the window (``signoff sim signoff/almgyr.toml sweep --corner ff_hot --at temp=-40`` and ``--corner ss_cold --at temp=105``, r4 = 12.72 kohm, span 0.686). Most of the growth is at the fast extreme, where the old core's wiring had slowed the transconductors most.
+
+The end codes must also hold three sigma of mismatch at their extremes (the rows f3db_code0_mismatch_fast_passives_cold and f3db_code7_mismatch_slow_passives_hot), which asks about 9% of margin at each end. The span of R was stretched to 0.770 in ln and the law fitted again by the same short search (largest step as small as it can at the slope of 0.86), and r4 placed so that the two end codes keep equal margins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value at r4 = 13.85 kohm
+   * - base, with the three switch resistances
+     - 0.8306 r4
+   * - segment 0, 1 and 2
+     - 0.1294, 0.2828 and 0.3007 r4
+   * - shunt, with its switch, on while t2 is high
+     - 5.1187 r4
+
+The sweeps then read code 0 at ff_hot with -40 C at 9.90 MHz (8.3% below 10.8) and code 7 at ss_cold with 105 C at 10.05 MHz (9.2% above 9.2). The price is a coarser step: 7.5 to 10.9% at ff_hot with -40 C and 7.7 to 11.4% at ss_cold with 105 C, against the specification's "about 8% a step". Every step stays under the window's own width of 16% in ln, so the search still finds a code inside the window at every corner and extreme. The mean step of the trim search in benches/ladder.py follows the law (0.092 in ln).
