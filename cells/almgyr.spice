@@ -40,26 +40,28 @@ Xg2 vdd vss n3 n5 c2 vmid ib_g2 en en_n bn_g2 gyrator
 Xg3 vdd vss n5 n6 c3 vmid ib_g3 en en_n bn_g3 gyrator
 XC1 n1 vss cap_cmim w=22.71u l=22.71u ; 0.86 pF less 53 fF of vdta terminals, switch and wire, less 27 fF of the drawn core (0.82 pF of the ladder, raised 4.5%)
 XC3 n3 vss cap_cmim w=45.39u l=45.39u ; 3.21 pF less 45 fF, less 66 fF of two drawn cores (3.07 pF of the ladder, raised 4.5%)
-XC5 n5 vss cap_cmim w=42.36u l=42.36u ; 2.81 pF less 45 fF, less 66 fF of two drawn cores (2.25 pF, raised 25%)
+XC5 n5 vss cap_cmim w=43.61u l=43.61u ; 2.97 pF less 45 fF, less 66 fF of two drawn cores (2.25 pF, raised 32%)
 XCg1 c1 cb1 cap_cmim w=37.6u l=37.6u ; 2.25 pF less 41 fF and 87 fF of the drawn core, 225 uH at 100 uS
 XCg2 c2 cb2 cap_cmim w=44.24u l=44.24u ; 3.07 pF less 41 fF and 87 fF, 307 uH
-XCg3 c3 cb3 cap_cmim w=36.0u l=36.0u ; 2.08 pF less 41 fF and 87 fF, 208 uH (0.82 pF, raised 153%)
+XCg3 c3 cb3 cap_cmim w=31.18u l=31.18u ; 1.59 pF less 41 fF and 87 fF, 159 uH (0.82 pF, raised 94%)
 
 * The ladder's values are those of the Butterworth ladder retuned for what the drawn core leaves
 * at n6 (about 90 fF of port wiring, terminals and switch, and the damper below) and for the
-* zeros, which level each gyrator capacitor's admittance off above about 80 MHz. A search over the
+* zeros, which level each gyrator capacitor's admittance off above about 70 MHz. A search over the
 * capacitors with the whole filter, in AC runs from the running state at the three corners and
-* both temperature extremes, took C1, C5 and Cg1 up a little and Cg3 up by half again, for a
-* stopband that falls faster with the passband no further from the Butterworth curve.
+* both temperature extremes, took C1 and Cg1 up a little, C5 up by a third and Cg3 up to nearly
+* twice its value, for a stopband that falls faster. A second search over the mismatch samples
+* of the three corners held Cg3 and C5 there, where the deviation at ss_cold stays under 0.9 dB.
 
 * cancel the gyrators' excess phase
 * Each gyrator capacitor returns to vss through an nmos in triode whose gate sits on its gyrator's
 * bias line, so the zero's RC moves with 1/gm of the bias diode. That follows the lag of the
 * vdta poles over corners and codes, where a poly resistor would move the wrong way. Each zero device is
-* about 2.0 ns at tt, code 4 (a 1u/1u device reads 30 kohm there), to cancel the lag of the drawn core.
+* about 2.3 ns at tt, code 4, to cancel the lag of the drawn core. The biasmir diode at l=2u sets a
+* Vgs at which a 1u/1u device reads about 21 kohm, 30 kohm divided by the square root of 2.
 XMzero1 cb1 bn_g1 vss vss sg13_hv_nmos w=19.34u l=1u ng=2 as=4.35p ad=3.67p ps=25.64u pd=21.24u ; width in proportion to the drawn capacitor, so every zero has one time constant
 XMzero2 cb2 bn_g2 vss vss sg13_hv_nmos w=26.49u l=1u ng=2 as=5.96p ad=5.03p ps=32.79u pd=28.39u
-XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=17.81u l=1u ng=2 as=4.01p ad=3.38p ps=24.11u pd=19.71u
+XMzero3 cb3 bn_g3 vss vss sg13_hv_nmos w=13.36u l=1u ng=2 as=3.01p ad=2.54p ps=19.66u pd=15.26u
 
 * hold the ladder out of its large-signal oscillation
 * A large disturbance (1 to 3 pC into n6, or a power-up without the hold) can throw the ladder into

@@ -10,12 +10,12 @@
 * those of a one-unit loop. The string is 2u wide to keep the area, and so the mismatch, of the
 * one-unit string.
 * Binary segments alone change R by the same amount on every even step, which makes the step
-* at code 0 about half that at code 7. With t2 high a shunt of 5.29 r4 therefore lies across
+* at code 0 about half that at code 7. With t2 high a shunt of 5.12 r4 therefore lies across
 * the whole string, and the segments hold every code step near a constant ratio of the cutoff
-* (7.2 to 9.6%, from the cutoff's slope of 0.86 against R in ln). R spans 0.686 in ln from code 0
-* to code 7, so the cutoff spans about 0.59: the spread over the corners and temperature
-* extremes with 10% left at each end code.
-.param r4=14.0k
+* (7.5 to 11.6% in the sweeps). R spans 0.770 in ln from code 0 to code 7, so the cutoff spans
+* about 0.66: the spread over the corners and temperature extremes with three sigma of mismatch
+* left at each end code.
+.param r4=13.66k
 .param ron=35
 .param ronshunt=175
 .param rsheet=260
@@ -290,7 +290,7 @@ XDiso11 tbs vdd vss isolbox w=5u l=8.28u
 XMtbp vss vss tbs tbs sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; copy of XMp1
 XCnwtbs tbs vss cparasitic c=15.8f
 XMsink servo rba vss vss sg13_hv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; two quad currents, keeps XMcg on and sets the pole at rta
-XCcomp servo vss cap_cmim w=60u l=60u ; dominant pole of the replica servo, grown with the twelve quad copies
+XCcomp servo vss cap_cmim w=100u l=100u ; dominant pole of the replica servo, grown with the twelve quad copies and the 2u replica biasmir
 
 * copy the current to the outputs
 XMout1 ib1 servo vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; L=4u, so the copies move 2.4% from 1.0 V to 2.8 V

@@ -57,7 +57,7 @@ The cutoff before trim spreads with the rppd and cap_cmim tolerances and the dev
 4. Reject the part when the -3 dB frequency at the kept code lies outside 9.2 to 10.8 MHz.
 5. Store the code and drive it on trim[2:0] before every wake-up. The code is registered on every clock edge and sets the bias resistor when the bias starts.
 
-The trim resistor holds each code step near a constant ratio, with R from 1.47 times R4 at code 0 to 0.741 times R4 at code 7 (see the note on the trim law). One step moves the cutoff by 7.0 to 10.05% in the sweeps of the trim table, and the codes span about 0.59 in ln.
+The trim resistor holds each code step near a constant ratio, with R from 1.54 times R4 at code 0 to 0.715 times R4 at code 7 (see the note on the trim law). One step moves the cutoff by 7.5 to 11.6% in the sweeps of the trim table, and the codes span about 0.66 in ln.
 
 Results
 -------
@@ -212,7 +212,7 @@ At the six crossings of the supply, temperature and process ranges (``signoff si
 Trim table
 ----------
 
-The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almgyr.toml sweep --corner C --samples 0``, with ``--at temp=-40`` and ``--at temp=105`` for the extremes, as ``make sweep`` runs it) on the extracted core without mismatch, at the three corners and at both temperature extremes. Code 0 at ff_hot with -40 C lies 10.2% below 10.8 MHz and code 7 at ss_cold with 105 C 10.7% above 9.2 MHz. Steps run from 7.0 to 10.05%: the three over 10% are the step from code 6 to 7 at tt and at ff_hot with -40 C (10.04%) and from code 5 to 6 at ss_cold (10.05%).
+The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almgyr.toml sweep --corner C --samples 0``, with ``--at temp=-40`` and ``--at temp=105`` for the extremes, as ``make sweep`` runs it) on the extracted core without mismatch, at the three corners and at both temperature extremes. Code 0 at ff_hot with -40 C lies 9.9% below 10.8 MHz and code 7 at ss_cold with 105 C 6.9% above 9.2 MHz, which leaves room for three sigma of mismatch at each end (the endcode rows). Steps run from 7.5 to 11.6%, the largest from code 5 to 6 at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -224,50 +224,50 @@ The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almg
      - ff_hot, -40 C
      - ss_cold, 105 C
    * - 0
-     - 7.39
-     - 5.74
-     - 9.49
-     - 9.80
-     - 5.61
-   * - 1
-     - 7.94
-     - 6.17
-     - 10.16
-     - 10.52
-     - 6.02
-   * - 2
-     - 8.67
-     - 6.76
-     - 11.09
-     - 11.48
-     - 6.59
-   * - 3
-     - 9.46
-     - 7.37
-     - 12.07
-     - 12.52
-     - 7.18
-   * - 4
-     - 10.36
-     - 8.10
-     - 13.22
-     - 13.71
-     - 7.89
-   * - 5
-     - 11.12
-     - 8.70
-     - 14.19
-     - 14.71
+     - 6.88
+     - 5.68
      - 8.47
+     - 9.73
+     - 5.05
+   * - 1
+     - 7.43
+     - 6.12
+     - 9.11
+     - 10.49
+     - 5.44
+   * - 2
+     - 8.19
+     - 6.79
+     - 10.05
+     - 11.55
+     - 6.02
+   * - 3
+     - 9.01
+     - 7.48
+     - 10.99
+     - 12.69
+     - 6.62
+   * - 4
+     - 10.03
+     - 8.33
+     - 12.21
+     - 14.06
+     - 7.37
+   * - 5
+     - 10.80
+     - 9.02
+     - 13.17
+     - 15.17
+     - 7.98
    * - 6
-     - 12.20
-     - 9.57
-     - 15.52
-     - 16.16
-     - 9.28
+     - 12.02
+     - 10.06
+     - 14.62
+     - 16.86
+     - 8.86
    * - 7
-     - 13.43
-     - 10.52
-     - 17.03
-     - 17.78
-     - 10.19
+     - 13.37
+     - 11.19
+     - 16.24
+     - 18.70
+     - 9.83

@@ -393,7 +393,7 @@ The review read the channel-routed core's extraction node by node, with the devi
    * - G6
      - The channel-routed core put 35 to 45 fF of wiring on each mirror and follower node, 70 to 90% of it on the Metal5 channel and the spine, so each transconductor lagged 8.7 and 7.6 degrees at tt against 4.5 and 3.2 on the schematic. The 3.0 ns zero that cancelled it cost stopband (27.7 dB over 50 samples at tt) and the deviation reached 1.43 dB at ff_hot.
      - serious
-     - The core was drawn again in four rows a stage with shared wells, the mirror diodes and copies as shared strips, the quad in common-centroid halves and short Metal3 channels, 10,833 um2 against 24,376. Inner nodes carry 4.5 to 25.6 fF, the lag is 7.19 and 6.40 degrees at tt, and the zeros are about 2.4 ns (see the notes on the gyrator core layout and on the schematic against the extracted core). The 12 fF aim is missed on eight nodes of the stage and the 8,000 um2 aim on the area, each with its reason in those notes.
+     - The core was drawn again in four rows a stage with shared wells, the mirror diodes and copies as shared strips, the quad in common-centroid halves and short Metal3 channels, 11,325 um2 against 24,376. Inner nodes carry 4.5 to 25.6 fF, the lag is 7.19 and 6.40 degrees at tt, and the zeros are about 2.3 ns (see the notes on the gyrator core layout and on the schematic against the extracted core). The 12 fF aim is missed on eight nodes of the stage and the 8,000 um2 aim on the area, each with its reason in those notes.
      - The wiring table of ``make layout``; inductor_phase_10mhz in ``signoff/gyrator.toml``; passband_deviation_mismatch and attenuation_20mhz_mismatch at the three corners and at ff_hot with -40 C.
    * - G7
      - Wells of different nets sit closer in a compact floorplan, and the kit's deck passed 0.4 um between two n-wells on different nets where NW.b1 asks 1.8 um.
@@ -408,15 +408,20 @@ The review read the channel-routed core's extraction node by node, with the devi
    * - K1
      - Found on the way: with the core's lag cut, the 3.0 ns zeros over-compensated every gyrator (3.4 degrees at tt, 5.4 at ss_cold), and the biasmir diode at 2 um then lowered every zero device's resistance by 1.4 times.
      - serious
-     - The zero devices were narrowed twice, for about 2.4 ns at tt. The lag still spreads by about 3.6 degrees from ss_cold to ff_hot, which the zero does not follow, so the zero is set for -3.4 degrees at ff_hot and 0.2 at ss_cold, where the filter's deviation over mismatch is least.
+     - The zero devices were narrowed twice, for about 2.3 ns at tt. The lag still spreads by about 3.6 degrees from ss_cold to ff_hot, which the zero does not follow, so the zero is set for -3.4 degrees at ff_hot and 0.2 at ss_cold, where the filter's deviation over mismatch is least.
      - inductor_phase_10mhz at the three corners; passband_deviation_mismatch.
    * - K2
      - Found on the way: the cutoff's spread over the corners and temperature extremes grew from 0.49 to 0.63 in ln at code 4, most of it at the fast extreme, and code 0 at ff_hot with -40 C read 11.05 MHz, above the window.
      - serious
-     - The trim's span of R widened from 0.686 to 0.770 in ln and r4 moved to 13.85 kohm. Steps are now 7.5 to 11.4%, coarser than the specification's "about 8%", but each stays under the window's width.
+     - The trim's span of R widened from 0.686 to 0.770 in ln and r4 moved to 14.0 kohm. Steps are now 7.5 to 11.6%, coarser than the specification's "about 8%", but each stays under the window's width.
      - f3db_fast_passives_cold and f3db_slow_passives_hot; the sweeps of the datasheet's trim table.
    * - K3
      - Found on the way: a script error in layout/gyrator.tcl left Magic's exit status at 0, so ``make layout`` went on with the previous run's GDS and netlists.
      - minor
      - The target deletes the previous outputs first and fails on any "Error" line of the layout log.
      - ``make layout``.
+   * - K4
+     - Found on the way: the stab bench of signoff/crossings.toml listed only five cells, so at every crossing its power-up stopped on the missing level shifter and the termination loops were never measured there.
+     - minor
+     - The bench takes the filter's whole cell list, as in signoff/almgyr.toml (see the note on the cells of the stab bench at the crossings).
+     - ``make crossings`` (stab at the six crossings).

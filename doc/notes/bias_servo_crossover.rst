@@ -6,3 +6,10 @@ The servo integrates the difference between the XM3 units and the replica quads 
 Extra capacitance on one node at a time (100 fF, tt) showed that the pole at rta sets most of the excess phase. It cost 5.4 degrees at 10 MHz on rta against at most 1.3 degrees on rbp, rpu, rbn and rnd. XMcg, which ran at about a sixteenth of a quad current, sets that pole with its own gm.
 
 Fix: XMsink now draws about two quad currents (16u/1u), XMcg is 16u/1u at the same density as XMcgb, and XCcomp is 60u by 60u. The servo deck reads 67.8, 71.7 and 64.7 degrees.
+
+Replica biasmir at 2 um
+-----------------------
+
+The replica's biasmir copies and follower sinks follow the biasmir and the vdta sinks to 2 um (see the note on the mismatch sizing of the vdta), which doubles their gate capacitance on rbp and rbn and lowers their poles. The stab bench's servo deck then read 47.8 degrees at ff_hot (``signoff sim signoff/almgyr.toml stab --corner ff_hot``), under the 60 of bias_servo_phase_margin, and 48 to 60 degrees at the six crossings.
+
+Fix: XCcomp is 100u by 100u, 2.8 times the area, which moves the servo's crossover from 12.3 to 5.6 MHz at ff_hot on code 4. The servo deck reads 72.5, 76.4 and 68.9 degrees at tt, ss_cold and ff_hot (worst of codes 0, 4 and 7), the bias still starts within 0.28 us and the wake-up reads 0.77 to 0.79 us at the three corners (startup and wake benches).

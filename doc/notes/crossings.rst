@@ -177,3 +177,70 @@ With the clamps of c1 to c3, the 7 kohm and 400 fF damper at n6, the retuned lad
      - 0.39
 
 The attenuation at 20 MHz, which read 29.0 dB at ff_wcs and 29.7 dB at tt_hot before, now reads 32.5 dB or more at every crossing.
+
+Compact core
+------------
+
+``make crossings`` on the compact core, with the vdta and biasmir sized against mismatch and r4 at 14.0 kohm (extracted core, no mismatch; every bench's output is kept in build/crossings):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Cutoff (MHz)
+     - dev_db
+     - Attenuation at 20 MHz (dB)
+     - n6 offset (mV)
+     - Kick recovery (us)
+     - Wake-up (us)
+   * - ss_high_cold
+     - 6
+     - 10.19
+     - 0.69
+     - 37.6
+     - 4.8
+     - 0.44
+     - 0.77
+   * - ff_low_hot
+     - 2
+     - 9.97
+     - 0.51
+     - 42.5
+     - 5.0
+     - 0.47
+     - 0.79
+   * - ss_bcs
+     - 2
+     - 9.84
+     - 0.27
+     - 42.3
+     - 4.2
+     - 0.44
+     - 0.77
+   * - ff_wcs
+     - 6
+     - 10.16
+     - 0.56
+     - 39.2
+     - 5.4
+     - 0.44
+     - 0.78
+   * - tt_cold
+     - 3
+     - 9.69
+     - 0.50
+     - 40.7
+     - 4.2
+     - 0.39
+     - 0.83
+   * - tt_hot
+     - 4
+     - 9.44
+     - 0.24
+     - 44.5
+     - 5.5
+     - 0.45
+     - 0.79
+
+The block benches read, over the six crossings: 2.77 to 3.91 degrees of excess phase a vdta stage (schematic vdta), 22 to 27 Mohm at its outputs and at least 0.35 V of Vds margin; the bias starts within 0.29 to 0.56 us; the output follower draws 72 to 112 uA with 63 to 85 MHz of bandwidth; and the level shifter switches within 2.6 ns. The first run of the stab bench stopped at every crossing on a missing cell (see the note on the cells of the stab bench at the crossings).

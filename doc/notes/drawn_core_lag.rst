@@ -36,4 +36,4 @@ Left open: the nominal corners meet every binding row on the extracted core, but
 Compact core
 ------------
 
-The compact core (see the note on the gyrator core layout) carries 4.5 to 25.6 fF on each inner node, and its transconductors lag 7.19 and 6.40 degrees at tt. With the 3.0 ns zeros the inductor then read +3.4 degrees of phase error at tt, +5.4 at ss_cold and +1.3 at ff_hot (gyrator bench): the zero over-compensated. The lag spreads by about 3.6 degrees from ss_cold to ff_hot while the zero device's resistance follows the bias diode and stays nearly constant, so no width holds every corner at zero error. The filter's deviation over mismatch is least with the zero on the weak side, and the zero devices were set for -3.4 degrees at ff_hot, -1.4 at tt and +0.2 at ss_cold, about 2.4 ns at tt, code 4 (``signoff sim signoff/gyrator.toml gyrator`` at the three corners). The biasmir diode's length of 2 um (see the note on the mismatch sizing of the vdta) lowers each zero device's resistance by about 1.4 times, which the width takes back.
+The compact core (see the note on the gyrator core layout) carries 4.5 to 25.6 fF on each inner node, and its transconductors lag 7.19 and 6.40 degrees at tt. With the 3.0 ns zeros the inductor then read +3.4 degrees of phase error at tt, +5.4 at ss_cold and +1.3 at ff_hot (gyrator bench): the zero over-compensated. The lag spreads by about 3.6 degrees from ss_cold to ff_hot while the zero device's resistance follows the bias diode and stays nearly constant, so no width holds every corner at zero error. The filter's deviation over mismatch is least with the zero on the weak side, and the zero devices were set for -3.4 degrees at ff_hot, -1.4 at tt and +0.2 at ss_cold, about 2.3 ns at tt, code 4 (``signoff sim signoff/gyrator.toml gyrator`` at the three corners). The biasmir diode's length of 2 um (see the note on the mismatch sizing of the vdta) lowers each zero device's resistance by about 1.4 times, which the width takes back.

@@ -27,7 +27,7 @@ Each of the four vdta stages is a block of four rows, from the bottom up:
      - sinks and clamps (PMOS), the ta diode and its output copy as one strip, the cascodes tac and opc, tb
      - one n-well with an n-tap rail above the row
 
-The ta diode (four 1.5 um fingers) and its output copy (five) share one strip of nine fingers with a common gate and source, the drains interdigitated as ta, op, ta, op, op. The NMOS side repeats it with the bb diode and its copy. The quad is common-centroid in each device type: the branch a devices are drawn as two halves, one on each side of branch b, so an, bn, an lie in Wt and ap, bp, ap below them in Wb. Every isolated NMOS keeps its deep n-well ring at vdd, which keeps the deep n-well's junction off the quad source. A bulk-at-source PMOS keeps its own n-well, strapped to its source.
+The ta diode (four 1 um fingers of 0.6 um) and its output copy (five) share one strip of nine fingers with a common gate and source, the drains interdigitated as ta, op, ta, op, op. The NMOS side repeats it with the bb diode and its copy. The quad is common-centroid in each device type: the branch a devices are drawn as two halves, one on each side of branch b, so an, bn, an lie in Wt and ap, bp, ap below them in Wb. Every isolated NMOS keeps its deep n-well ring at vdd, which keeps the deep n-well's junction off the quad source. A bulk-at-source PMOS keeps its own n-well, strapped to its source.
 
 A channel lies between each pair of rows. It holds one Metal3 track a net, running only as far as that net's pins in the stage, and every pin drops to its track on Metal2. Where a drop from the row above and a drop from the row below share an x, the net from above takes the higher track. The tracks of the ports and the bias lines (a, b, c, vr, vdd, vss, ib, bn, bnc, bpc, en, en_n) run on to the Metal4 spine at the left, one line a net, where the ports are labelled. The bias mirror is a fifth block of two rows at the top.
 
@@ -37,15 +37,15 @@ A channel lies between each pair of rows. It holds one Metal3 track a net, runni
    * - Figure
      - Value
    * - Size
-     - 52.7 x 205.5 um (10,832 um2, ``make layout``)
+     - 55.1 x 205.5 um (11,325 um2, ``make layout``)
    * - Devices
-     - 113, drawn as 265 fingers
+     - 113, drawn as 249 fingers
    * - Deep n-wells
      - 16 of 5.0 x 6.28 um, 4 of 5.88 x 6.28 um
    * - Own n-wells
      - 8 of 3.44 x 6.72 um, 8 of 3.44 x 7.72 um, 4 of 4.32 x 7.72 um
 
-The core is 44% of the channel-routed one (24,376 um2) but over the 8,000 um2 aimed at. The channels take about a third of each stage's height, and the isolated wells with their rings set the width of the Wt and Wb rows.
+The core is 46% of the channel-routed one (24,376 um2) but over the 8,000 um2 aimed at. The channels take about a third of each stage's height, and the isolated wells with their rings set the width of the Wt and Wb rows.
 
 Checks
 ------

@@ -113,3 +113,31 @@ C5 and Cg3 carry the stopband. Beyond C5 1.16 and Cg3 1.9 the response falls fas
      - 9.858 / 10.174
 
 Cg3 at 1.15 on top of 1.9 (2.19 of its Butterworth MIM area) puts both end codes near 10% inside the window and gives back the damper's cost. The committed values are C3 1.05, C5 1.16, Cg1 0.95 and Cg3 2.19 of their MIM areas: totals at the nodes of 3.21, 2.56, 2.15 and 1.43 pF, with C1 and Cg2 unchanged. The cutoff at each code rose by about 3%, which the trim law's wider span takes up (see the note on the trim law). Each search ran from the running state of a power-up of the filter before that step; a capacitor does not move the operating point. The whole benches of the committed cells are in the datasheet.
+
+Compact core
+------------
+
+The compact core leaves about 90 fF at n6 instead of 210 fF, and its zeros are weaker, so the values were searched again in the same way: AC runs of the ac deck from the running state with each MIM area scaled and its zero device's width with it. The first search took the attenuation at 20 MHz (read at fc 9.8 MHz) as its aim, with the deviation held near 0.5 dB, at tt on code 3, ss_cold on code 6, ff_hot on code 1, and at both temperature extremes on the end codes. It ended at C1 x1.05, C5 x1.10, Cg1 x1.05 and Cg3 x1.50 of the MIM areas that take the new port wiring off, with 37.6 to 42.0 dB at 20 MHz.
+
+The whole sign-off run on those values (``signoff run signoff/almgyr.toml``) read a deviation of 1.02 dB at ss_cold, sample 1, over the row's ten samples, where every nominal corner read 0.71 dB or less. A second search ran the same AC runs on the decks of all forty mismatch samples of that run (ten each at tt, ss_cold, ff_hot and ff_hot with -40 C) and on the three nominal corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst deviation tt / ss_cold / ff_hot / ff_hot -40 C (dB)
+     - Least attenuation at 20 MHz, same order (dB)
+   * - none
+     - 0.64 / 1.02 / 0.65 / 0.64
+     - 38.9 / 36.8 / 41.4 / 38.0
+   * - zeros 6% weaker
+     - 0.53 / 0.91 / 0.80 / 0.53
+     - 39.1 / 36.9 / 41.7 / 38.3
+   * - Cg3 x0.85
+     - 0.58 / 0.95 / 0.64 / 0.56
+     - 37.3 / 35.3 / 39.6 / 36.4
+   * - Cg3 x0.75, C5 x1.06 (kept)
+     - 0.52 / 0.87 / 0.66 / 0.49
+     - 36.8 / 34.9 / 38.9 / 35.8
+
+A weaker zero helps ss_cold but costs ff_hot and the inductor's phase at ff_hot, which already reads -3.4 degrees against the core's row of 4. The smaller last inductor takes about 2 dB of the stopband's margin and moves the cutoff down by about 3%, which r4 takes back (see the note on the trim law).

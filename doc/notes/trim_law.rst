@@ -67,15 +67,15 @@ The sweeps of the datasheet's trim table (``signoff sim signoff/almgyr.toml swee
 Span and r4 on the compact core
 -------------------------------
 
-On the compact core, with the ladder retuned for it and the zeros at about 2.4 ns, the cutoff at code 4 spreads from 15.28 MHz (ff_hot with -40 C) to 8.14 MHz (ss_cold with 105 C), 0.63 in ln against 0.49 on the channel-routed core, and code 0 at ff_hot with -40 C read 11.05 MHz, above the window (``signoff sim signoff/almgyr.toml sweep --corner ff_hot --at temp=-40`` and ``--corner ss_cold --at temp=105``, r4 = 12.72 kohm, span 0.686). Most of the growth is at the fast extreme, where the old core's wiring had slowed the transconductors most.
+On the compact core, with the ladder retuned for it and the zeros at about 2.0 ns, the cutoff at code 4 spread from 15.28 MHz (ff_hot with -40 C) to 8.14 MHz (ss_cold with 105 C), 0.63 in ln against 0.49 on the channel-routed core, and code 0 at ff_hot with -40 C read 11.05 MHz, above the window (``signoff sim signoff/almgyr.toml sweep --corner ff_hot --at temp=-40`` and ``--corner ss_cold --at temp=105``, r4 = 12.72 kohm, span 0.686). Most of the growth is at the fast extreme, where the old core's wiring had slowed the transconductors most.
 
-The end codes must also hold three sigma of mismatch at their extremes (the rows f3db_code0_mismatch_fast_passives_cold and f3db_code7_mismatch_slow_passives_hot), which asks about 9% of margin at each end. The span of R was stretched to 0.770 in ln and the law fitted again by the same short search (largest step as small as it can at the slope of 0.86), and r4 placed so that the two end codes keep equal margins:
+The end codes must also hold three sigma of mismatch at their extremes (the rows f3db_code0_mismatch_fast_passives_cold and f3db_code7_mismatch_slow_passives_hot), which asks about 9% of margin at the fast end. The span of R was stretched to 0.770 in ln and the law fitted again by the same short search (largest step as small as it can at the slope of 0.86):
 
 .. list-table::
    :header-rows: 1
 
    * - Element
-     - Value at r4 = 13.85 kohm
+     - Value at r4 = 14.0 kohm
    * - base, with the three switch resistances
      - 0.8306 r4
    * - segment 0, 1 and 2
@@ -83,4 +83,6 @@ The end codes must also hold three sigma of mismatch at their extremes (the rows
    * - shunt, with its switch, on while t2 is high
      - 5.1187 r4
 
-The sweeps then read code 0 at ff_hot with -40 C at 9.90 MHz (8.3% below 10.8) and code 7 at ss_cold with 105 C at 10.05 MHz (9.2% above 9.2). The price is a coarser step: 7.5 to 10.9% at ff_hot with -40 C and 7.7 to 11.4% at ss_cold with 105 C, against the specification's "about 8% a step". Every step stays under the window's own width of 16% in ln, so the search still finds a code inside the window at every corner and extreme. The mean step of the trim search in benches/ladder.py follows the law (0.092 in ln).
+r4 was first placed at 13.85 kohm for equal margins at the two end codes without mismatch. After the mismatch sizing of the vdta the endcode0 bench read 10.84 MHz for the mean plus three sigma of code 0 at ff_hot with -40 C, just over 10.8, while code 7 at ss_cold with 105 C had 0.2 MHz to spare, so r4 moved to 14.0 kohm. The endcode benches over their ten samples then read 10.75 MHz at code 0 at the fast extreme (sigma 0.33 MHz) and 9.41 MHz at code 7 at the slow extreme (sigma 0.15 MHz), ``signoff sim signoff/almgyr.toml endcode0 --corner ff_hot --at temp=-40 --samples 10`` and ``endcode7 --corner ss_cold --at temp=105 --samples 10``.
+
+The sweeps of the datasheet's trim table read code 0 at ff_hot with -40 C at 9.73 MHz (9.9% below 10.8) and code 7 at ss_cold with 105 C at 9.83 MHz (6.9% above 9.2). The price is a coarser step: 7.5 to 11.6% over the three corners and both extremes, against the specification's "about 8% a step". Every step stays under the window's own width of 16% in ln, so the search still finds a code inside the window at every corner and extreme. The mean step of the trim search in benches/ladder.py follows the law (0.092 in ln).
