@@ -12,7 +12,7 @@
 * Binary segments alone change R by the same amount on every even step, which makes the step
 * at code 0 about half that at code 7. With t2 high a shunt of 5.12 r4 therefore lies across
 * the whole string, and the segments hold every code step near a constant ratio of the cutoff
-* (7.5 to 11.6% in the sweeps). R spans 0.770 in ln from code 0 to code 7, so the cutoff spans
+* (7.5 to 11.5% in the sweeps). R spans 0.770 in ln from code 0 to code 7, so the cutoff spans
 * about 0.66: the spread over the corners and temperature extremes with three sigma of mismatch
 * left at each end code.
 .param r4=13.66k

@@ -57,12 +57,12 @@ The cutoff before trim spreads with the rppd and cap_cmim tolerances and the dev
 4. Reject the part when the -3 dB frequency at the kept code lies outside 9.2 to 10.8 MHz.
 5. Store the code and drive it on trim[2:0] before every wake-up. The code is registered on every clock edge and sets the bias resistor when the bias starts.
 
-The trim resistor holds each code step near a constant ratio, with R from 1.54 times R4 at code 0 to 0.715 times R4 at code 7 (see the note on the trim law). One step moves the cutoff by 7.5 to 11.6% in the sweeps of the trim table, and the codes span about 0.66 in ln.
+The trim resistor holds each code step near a constant ratio, with R from 1.54 times R4 at code 0 to 0.715 times R4 at code 7 (see the note on the trim law). One step moves the cutoff by 7.5 to 11.5% in the sweeps of the trim table, and the codes span about 0.66 in ln.
 
 Results
 -------
 
-The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyrator core layout). Every filter figure comes from the extracted netlist of the core, used for all three gyrators, with every other block from its schematic with estimated wire loads, from the bench of signoff/almgyr.toml named beside it, in ``signoff sim signoff/almgyr.toml BENCH --corner C`` on the cells and layout as committed, after the trim search at the corner shown and without mismatch. The core's own row comes from ``signoff run signoff/gyrator.toml``. The note on the schematic against the extracted core gives every figure both ways.
+The gyrator core is drawn compact (55.1 x 205.5 um, 11326 um2, see the note on the gyrator core layout). Every filter figure comes from the extracted netlist of the core, used for all three gyrators, with every other block from its schematic with estimated wire loads, from the bench of signoff/almgyr.toml named beside it, in ``signoff sim signoff/almgyr.toml BENCH --corner C`` on the cells and layout as committed, after the trim search at the corner shown and without mismatch. The core's own row comes from ``signoff run signoff/gyrator.toml``. The note on the schematic against the extracted core gives every figure both ways.
 
 .. list-table::
    :header-rows: 1
@@ -75,55 +75,55 @@ The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyra
      - Bench
    * - -3 dB frequency after trim (MHz)
      - 9.2 to 10.8
-     - 9.46 (code 3)
-     - 9.57 (code 6)
-     - 9.49 (code 0)
+     - 9.94 (code 4)
+     - 9.95 (code 6)
+     - 10.04 (code 2)
      - ac
    * - deviation to 7 MHz (dB)
      - at most 1
-     - 0.32
-     - 0.54
-     - 0.65
+     - 0.22
+     - 0.58
+     - 0.44
      - ac
    * - attenuation at 20 MHz (dB)
      - at least 30
-     - 37.2
-     - 35.1
-     - 39.5
+     - 37.4
+     - 35.4
+     - 38.5
      - ac
    * - resting offset of n6 from vmid (mV)
      - at most 30, project row
-     - 5.0
-     - 3.2
-     - 6.2
+     - 4.9
+     - 4.2
+     - 5.7
      - ac
    * - recovery after 1 pC into c3 and into n6 (us)
      - at most 1, project row
-     - 0.40
-     - 0.43
-     - 0.35
+     - 0.39
+     - 0.44
+     - 0.38
      - ac
    * - two-tone rejection, 20 MHz against 1 MHz (dB)
      - at least 30
      - 38.1
-     - 35.5
-     - 40.7
+     - 35.8
+     - 39.5
      - tran
    * - THD, 1 MHz, 200 mVpp at the pin (dBc)
      - at most -34
-     - -54.2
-     - -51.7
-     - -52.8
+     - -56.3
+     - -54.6
+     - -54.0
      - thd
    * - active power, 1 MHz, 200 mVpp at the pin (mW)
      - at most 7 at tt
-     - 6.04
-     - 5.75
-     - 6.56, not judged
+     - 6.24
+     - 5.59
+     - 7.02, not judged
      - thd
    * - output noise, 10 kHz to 10 MHz, estimated from .noise (uVrms)
      - at most 300 at tt, stretch
-     - 315.9, unmet
+     - 275.3
      - not run
      - not run
      - noise
@@ -131,13 +131,13 @@ The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyra
      - at most 1.5
      - 0.78
      - 0.77
-     - 0.79
+     - 0.78
      - wake
    * - power-down current, sequencer cells included (uA)
      - at most 1
      - 0.020
      - 0.010
-     - 0.875
+     - 0.868
      - pd
    * - reference buffer phase margin (deg)
      - at least 60
@@ -147,38 +147,38 @@ The gyrator core is drawn (190.1 x 128.3 um, 24376 um2, see the note on the gyra
      - stab
    * - bias replica servo phase margin, worst trim code (deg)
      - at least 60
-     - 67.8
-     - 71.6
-     - 64.7
+     - 72.5
+     - 76.4
+     - 68.9
      - stab
    * - termination loops, worst of n1, n6 and vc and codes 0, 4, 7 (deg)
      - at least 60
-     - 65.9
-     - 68.9
-     - 62.8
+     - 64.5
+     - 68.1
+     - 60.2
      - stab
    * - bias start-up to 5% (us)
      - at most 1
-     - 0.31
-     - 0.27
-     - 0.25
+     - 0.21
+     - 0.28
+     - 0.21
      - startup
    * - model against transistors, -3 dB frequency (%)
      - at most 3
-     - 0.38
-     - 1.62
-     - 0.84
+     - 1.35
+     - 2.52
+     - 0.16
      - model
    * - inductor phase error of the core at 10 MHz (deg)
      - at most 4, project row
-     - 2.47
-     - 0.26
-     - 5.09, unmet
+     - 1.41
+     - 0.23
+     - 3.38
      - gyrator (signoff/gyrator.toml)
 
 The passband gain from the generator voltage is 0.25 (-12.1 dB at tt, extracted core), so the full-scale output is 100 mVpp for 200 mVpp at the matched pin. The wake-up time is the later of the hold release and the output's last exit from a band of 1% of that full scale around its final level, with the input at mid-rail. The wake bench derives the band from the gain that the ac run measures at the corner's trimmed code (0.95 to 1.03 mV). A hold that never opens reads as the end of the record.
 
-Active power rises with the input level, because the termination current flows through refbuf. The power bench (``signoff sim signoff/almgyr.toml power --corner tt``) read, at 1 MHz and tt, on the schematic before the core was drawn (it was not rerun on the extracted core, whose thd bench reads 6.04 mW at 200 mVpp with the trim on code 3):
+Active power rises with the input level, because the termination current flows through refbuf. The power bench (``signoff sim signoff/almgyr.toml power --corner tt``) read, at 1 MHz and tt, on the schematic before the core was drawn (it was not rerun on the extracted core, whose thd bench reads 6.24 mW at 200 mVpp with the trim on code 4):
 
 .. list-table::
    :header-rows: 1
@@ -201,18 +201,18 @@ Active power rises with the input level, because the termination current flows t
 
 These figures, and the thd bench's, leave out the sequencer's clock power on vddd, about 42 uW at the fast corner with the flow's default activity (logic_power_uw of the flow).
 
-Over ten fixed-seed mismatch samples at each corner, in the same runs, and at ff_hot and tt with -40 C, every sample comes to rest and the trimmed cutoff lies within 9.38 to 10.79 MHz (10.79 at ff_hot with -40 C, sample 3, on code 0), the deviation under 0.98 dB (ff_hot, sample 3) and the attenuation at 20 MHz above 31.16 dB (ss_cold, sample 8). At the temperature extremes without mismatch, code 0 at ff_hot with -40 C reads 9.80 MHz, 0.40 dB and 36.45 dB, and code 7 at ss_cold with 105 C 10.19 MHz, 0.37 dB and 32.85 dB. Clamps of the gyrator capacitor nodes to vmid keep the ladder out of a large-signal oscillation that a large disturbance could otherwise start at the fast corner's low codes (see the note on the oscillation at the fast and cold extreme). A 7 kohm and 400 fF damper holds the loop of vdta_l at n6 at 83.0 degrees or more, with the core's port wiring or without it (see the note on the termination loops), and the ladder's capacitors are retuned for that load at n6 (see the note on the ladder's values).
+Over ten fixed-seed mismatch samples at each corner, in the same run, and at ff_hot with -40 C, every sample comes to rest and the trimmed cutoff lies within 9.29 to 10.30 MHz, the deviation under 0.85 dB (ss_cold, sample 6) and the attenuation at 20 MHz above 33.3 dB (ff_hot with -40 C); THD over eight samples at tt stays under -51.98 dBc. At the temperature extremes without mismatch the trim lands on code 0 at ff_hot with -40 C (9.63 MHz, 0.19 dB, 37.56 dB) and on code 7 at ss_cold with 105 C (9.77 MHz, 0.37 dB, 38.88 dB). Over the ten samples of the endcode benches, the mean plus three sigma of code 0 at ff_hot with -40 C reads 10.68 MHz and the mean less three sigma of code 7 at ss_cold with 105 C 9.35 MHz, so the trim reaches the window at both ends with three sigma of mismatch. Clamps of the gyrator capacitor nodes to vmid keep the ladder out of a large-signal oscillation that a large disturbance could otherwise start at the fast corner's low codes (see the note on the oscillation at the fast and cold extreme). A 7 kohm and 400 fF damper holds the loop of vdta_l at n6 (see the note on the termination loops), and the ladder's capacitors are retuned for the compact core and for its deviation over mismatch (see the note on the ladder's values).
 
-Before trim the cutoff at code 4 spreads by 3.13% (sigma over mean, the same ten samples at tt). This figure is out of reach after three recorded attempts. The trimmed rows hold over every sample.
+Before trim the cutoff at code 4 spreads by 2.25% (sigma over mean, the same ten samples at tt), against the project's aim of 2%. This figure is out of reach after three recorded attempts on the channel-routed core, and the compact core's sizing against mismatch brought it from 3.5% to here (see the note on the mismatch sizing of the vdta). The trimmed rows hold over every sample.
 
-The output noise reads 315.9 uVrms at tt on the extracted core against the 300 uVrms of the specification's stretch row, which gates nothing. Flicker and thermal noise of the vdta nmos mirrors and the bias make most of it.
+The output noise reads 275.3 uVrms at tt on the extracted core, under the 300 uVrms of the specification's stretch row, which gates nothing. Flicker and thermal noise of the vdta nmos mirrors and the bias make most of it, and the longer mirrors of the compact core lowered it from 315.9 uVrms.
 
-At the six crossings of the supply, temperature and process ranges (``signoff sim signoff/crossings.toml ac --samples 0``, extracted core, see the note on the crossings) the trimmed cutoff lies within 9.56 to 10.17 MHz, the deviation under 0.67 dB, the attenuation at 20 MHz above 32.5 dB (ff MOS with wcs passives), n6 rests within 6.5 mV of vmid, and the ladder returns from both kicks within 0.45 us. No row holds the attenuation at the crossings.
+At the six crossings of the supply, temperature and process ranges (``make crossings``, extracted core, see the note on the crossings, on the cells before the last ladder change) the trimmed cutoff lies within 9.44 to 10.19 MHz, the deviation under 0.69 dB, the attenuation at 20 MHz above 37.6 dB, n6 rests within 5.5 mV of vmid, and the ladder returns from both kicks within 0.47 us. CI's run of signoff/crossings.toml holds the kick recovery, the resting offset of n6 and the wake-up there on the committed cells. No row holds the attenuation at the crossings.
 
 Trim table
 ----------
 
-The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almgyr.toml sweep --corner C --samples 0``, with ``--at temp=-40`` and ``--at temp=105`` for the extremes, as ``make sweep`` runs it) on the extracted core without mismatch, at the three corners and at both temperature extremes. Code 0 at ff_hot with -40 C lies 9.9% below 10.8 MHz and code 7 at ss_cold with 105 C 6.9% above 9.2 MHz, which leaves room for three sigma of mismatch at each end (the endcode rows). Steps run from 7.5 to 11.6%, the largest from code 5 to 6 at ss_cold.
+The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almgyr.toml sweep --corner C --samples 0``, with ``--at temp=-40`` and ``--at temp=105`` for the extremes, as ``make sweep`` runs it) on the extracted core without mismatch, at the three corners and at both temperature extremes. Code 0 at ff_hot with -40 C lies 10.8% below 10.8 MHz and code 7 at ss_cold with 105 C 6.2% above 9.2 MHz, which leaves room for three sigma of mismatch at each end (the endcode rows). Steps run from 7.5 to 11.5%, the largest from code 3 to 4 at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -224,50 +224,50 @@ The cutoff in MHz at each code, from the sweep bench (``signoff sim signoff/almg
      - ff_hot, -40 C
      - ss_cold, 105 C
    * - 0
-     - 6.88
-     - 5.68
-     - 8.47
-     - 9.73
-     - 5.05
+     - 6.83
+     - 5.62
+     - 8.45
+     - 9.63
+     - 5.01
    * - 1
-     - 7.43
-     - 6.12
-     - 9.11
-     - 10.49
-     - 5.44
-   * - 2
-     - 8.19
-     - 6.79
-     - 10.05
-     - 11.55
-     - 6.02
-   * - 3
-     - 9.01
-     - 7.48
-     - 10.99
-     - 12.69
-     - 6.62
-   * - 4
-     - 10.03
-     - 8.33
-     - 12.21
-     - 14.06
      - 7.37
+     - 6.06
+     - 9.09
+     - 10.38
+     - 5.40
+   * - 2
+     - 8.13
+     - 6.73
+     - 10.04
+     - 11.44
+     - 5.99
+   * - 3
+     - 8.95
+     - 7.39
+     - 10.98
+     - 12.56
+     - 6.57
+   * - 4
+     - 9.94
+     - 8.24
+     - 12.20
+     - 13.93
+     - 7.32
    * - 5
-     - 10.80
-     - 9.02
+     - 10.74
+     - 8.94
      - 13.17
-     - 15.17
-     - 7.98
+     - 15.06
+     - 7.92
    * - 6
-     - 12.02
-     - 10.06
-     - 14.62
-     - 16.86
-     - 8.86
+     - 11.96
+     - 9.95
+     - 14.63
+     - 16.72
+     - 8.80
    * - 7
-     - 13.37
-     - 11.19
-     - 16.24
-     - 18.70
-     - 9.83
+     - 13.28
+     - 11.06
+     - 16.27
+     - 18.57
+     - 9.77

@@ -403,7 +403,7 @@ The review read the channel-routed core's extraction node by node, with the devi
    * - H1
      - With the replica and loop shares cut, 3.2 to 3.9% of untrimmed sigma would remain at tt, about 1.65 times that at code 0 with fast passives at -40 C, so a 10% end-code margin is only 1.5 to 1.8 sigma and a 3sigma row on code 0 reads about 11.4 MHz.
      - serious
-     - It read 11.61 MHz on the compact core as first drawn (sigma 5.6% at code 0 there, 3.51% untrimmed at tt). The vdta's mirrors, the biasmir and the follower sinks were sized against mismatch (see the note on the mismatch sizing of the vdta): 2.12% untrimmed at tt, 3.4% at code 0 at the fast extreme. The trim's span was widened and r4 placed on the compact core (see the note on the trim law).
+     - It read 11.61 MHz on the compact core as first drawn (sigma 5.6% at code 0 there, 3.51% untrimmed at tt). The vdta's mirrors, the biasmir and the follower sinks were sized against mismatch (see the note on the mismatch sizing of the vdta): 2.12% untrimmed at tt (2.25% on the final cells, against the project row's 2%), 3.4% at code 0 at the fast extreme. The trim's span was widened and r4 placed on the compact core (see the note on the trim law): 10.68 MHz for code 0 and 9.35 MHz for code 7 at their three-sigma ends.
      - f3db_untrimmed_sigma; f3db_code0_mismatch_fast_passives_cold and f3db_code7_mismatch_slow_passives_hot (3sigma over ten samples); ``make mismatch`` at tt and ff_hot.
    * - K1
      - Found on the way: with the core's lag cut, the 3.0 ns zeros over-compensated every gyrator (3.4 degrees at tt, 5.4 at ss_cold), and the biasmir diode at 2 um then lowered every zero device's resistance by 1.4 times.
@@ -413,7 +413,7 @@ The review read the channel-routed core's extraction node by node, with the devi
    * - K2
      - Found on the way: the cutoff's spread over the corners and temperature extremes grew from 0.49 to 0.63 in ln at code 4, most of it at the fast extreme, and code 0 at ff_hot with -40 C read 11.05 MHz, above the window.
      - serious
-     - The trim's span of R widened from 0.686 to 0.770 in ln and r4 moved to 14.0 kohm. Steps are now 7.5 to 11.6%, coarser than the specification's "about 8%", but each stays under the window's width.
+     - The trim's span of R widened from 0.686 to 0.770 in ln and r4 moved to 13.66 kohm. Steps are now 7.5 to 11.5%, coarser than the specification's "about 8%", but each stays under the window's width.
      - f3db_fast_passives_cold and f3db_slow_passives_hot; the sweeps of the datasheet's trim table.
    * - K3
      - Found on the way: a script error in layout/gyrator.tcl left Magic's exit status at 0, so ``make layout`` went on with the previous run's GDS and netlists.
@@ -425,3 +425,13 @@ The review read the channel-routed core's extraction node by node, with the devi
      - minor
      - The bench takes the filter's whole cell list, as in signoff/almgyr.toml (see the note on the cells of the stab bench at the crossings).
      - ``make crossings`` (stab at the six crossings).
+   * - K5
+     - Found on the way: over 30 samples of ``make mismatch`` one sample at tt (1.06 dB) and one at ff_hot (1.01 dB) sag just over 1 dB in the middle of the passband, each with its passband gain 1.2 to 1.3 dB under the mean, which points to a gm mismatch between the two terminations, each set by its own biasmir.
+     - serious
+     - Not mended here. The row's ten samples hold at every corner (0.85 dB or less at ss_cold on the final cells). Closer terminations (one biasmir for both, or larger mirrors in vdta_z) are the fix to try.
+     - ``make mismatch`` (see the note on the mismatch record).
+   * - K6
+     - Found on the way: with the servo capacitor grown, the stab bench at ss_high_cold stops on code 0, where the ladder still rings by 2.3 mV over the last 200 ns of its 1.5 us power-up against the 2 mV allowed. The ring decays as the ladder's highest-Q pole does at its lowest cutoff (about 5.6 MHz).
+     - minor
+     - Left open: the trim never uses code 0 at the slow corners (it lands on code 6 there), and the five other crossings read the servo at 69.1 degrees or more and the termination loops at 60.2 or more (see the note on the crossings).
+     - ``signoff sim signoff/crossings.toml stab`` at the six crossings.

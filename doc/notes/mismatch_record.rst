@@ -50,3 +50,49 @@ After the vdta cascodes, the mirror ratio of 1.25 and the reference buffer at tw
 After the bias replica was averaged and the trim law graded, the ac bench's ten fixed-seed samples at tt read an untrimmed cutoff sigma of 3.44% (``signoff sim signoff/almgyr.toml ac --corner tt``, extracted core, r4 = 12.72 kohm), 4.73% at ss_cold and 2.47% at ff_hot. ``make mismatch`` over 30 samples was started on these cells and stopped before it finished, for lack of time, so no 30-sample figure is given for them. At ff_hot with -40 C nine of ten samples power up into the oscillation of the note on the fast and cold extreme, so no sigma is given there.
 
 After the clamps, the damper at n6, the retuned ladder and the wider trim span, the ac bench's ten fixed-seed samples (``signoff sim signoff/almgyr.toml ac --corner C``, extracted core) read an untrimmed cutoff sigma (sigma over mean, code 4) of 3.13% at tt, 4.33% at ss_cold, 2.36% at ff_hot and 3.49% at ff_hot with -40 C, where every sample now comes to rest. ``make mismatch`` over 30 fixed-seed samples at tt on the same cells reads an untrimmed sigma of 3.31%, trimmed cutoffs from 9.36 to 10.24 MHz (codes 2 to 4), deviation under 0.70 dB (sample 1), attenuation at 20 MHz above 32.1 dB (sample 24) and every kick recovered within 0.42 us (sample 23). Its rows at tt with -40 C, over the same 30 draws, rest in every sample, with the cutoff from 9.35 to 10.24 MHz, deviation under 0.83 dB and attenuation above 30.96 dB (sample 24).
+
+Compact core
+------------
+
+``make mismatch`` now runs the ac bench over 30 fixed-seed samples at tt and at ff_hot, each held at its corner's own temperature with ``--at`` so that the rows at the temperature extremes add no samples of their own, and the record refuses a folder that mixes two conditions. It ran on the compact core with the vdta, biasmir and sinks sized against mismatch, r4 at 14.0 kohm and the ladder of the first search on the compact core (commit 7c5f0b2 with r4 at 14.0 kohm, before Cg3 and C5 were set for the ss_cold deviation and XCcomp was grown; see the notes on the ladder's values and on the crossover of the replica servo):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, mean and sigma
+     - tt, least and greatest
+     - ff_hot, mean and sigma
+     - ff_hot, least and greatest
+   * - cutoff after trim (MHz)
+     - 9.92, 0.27
+     - 9.31 (sample 1), 10.28
+     - 9.89, 0.27
+     - 9.35 (sample 4), 10.23
+   * - deviation to 7 MHz (dB)
+     - 0.36, 0.20
+     - 0.08, 1.06 (sample 26)
+     - 0.46, 0.21
+     - 0.10, 1.01 (sample 18)
+   * - attenuation at 20 MHz (dB)
+     - 41.3, 1.7
+     - 38.9 (sample 4), 45.9
+     - 42.9, 1.6
+     - 41.1 (sample 14), 46.8
+   * - passband gain at 100 kHz (dB)
+     - -12.28, 0.58
+     - -13.61 (sample 26), -11.24
+     - -12.64, 0.51
+     - -13.82 (sample 26), -11.70
+   * - cutoff at code 4 (MHz)
+     - 10.06, 0.25
+     - 9.57, 10.77
+     - 12.26, 0.23
+     - 11.81, 12.89
+   * - kick recovery (us)
+     - 0.41, 0.03
+     - 0.38, 0.51 (sample 18)
+     - 0.50, 0.04
+     - 0.44, 0.61 (sample 18)
+
+The untrimmed cutoff spreads with a sigma of 2.53% at tt and 1.84% at ff_hot over the 30 samples (2.12% at tt over the ten samples of the ac bench on the same cells), against 3.31% on the channel-routed core. One sample in 30 at each corner reads a deviation just over 1 dB (1.06 dB at tt, sample 26, and 1.01 dB at ff_hot, sample 18). Both sag by about 1 dB in the middle of the passband with a passband gain 1.2 to 1.3 dB under the mean, the mark of a mismatch between the two terminations, whose gm each biasmir sets on its own. The row's ten samples, which CI runs, lie under 0.65 dB at tt and ff_hot on these cells. ``make mismatch`` was not run again on the final ladder for lack of time, so the 30-sample figures of the committed cells are not known. On the final cells the ac bench's ten samples at ss_cold read a deviation of 0.85 dB or less and an attenuation of 33.85 dB or more (``signoff sim signoff/almgyr.toml ac --corner ss_cold --at temp=-40 --samples 10``).

@@ -75,7 +75,7 @@ The end codes must also hold three sigma of mismatch at their extremes (the rows
    :header-rows: 1
 
    * - Element
-     - Value at r4 = 14.0 kohm
+     - Value at r4 = 13.66 kohm
    * - base, with the three switch resistances
      - 0.8306 r4
    * - segment 0, 1 and 2
@@ -83,6 +83,6 @@ The end codes must also hold three sigma of mismatch at their extremes (the rows
    * - shunt, with its switch, on while t2 is high
      - 5.1187 r4
 
-r4 was first placed at 13.85 kohm for equal margins at the two end codes without mismatch. After the mismatch sizing of the vdta the endcode0 bench read 10.84 MHz for the mean plus three sigma of code 0 at ff_hot with -40 C, just over 10.8, while code 7 at ss_cold with 105 C had 0.2 MHz to spare, so r4 moved to 14.0 kohm. The endcode benches over their ten samples then read 10.75 MHz at code 0 at the fast extreme (sigma 0.33 MHz) and 9.41 MHz at code 7 at the slow extreme (sigma 0.15 MHz), ``signoff sim signoff/almgyr.toml endcode0 --corner ff_hot --at temp=-40 --samples 10`` and ``endcode7 --corner ss_cold --at temp=105 --samples 10``.
+r4 was first placed at 13.85 kohm for equal margins at the two end codes without mismatch. After the mismatch sizing of the vdta the endcode0 bench read 10.84 MHz for the mean plus three sigma of code 0 at ff_hot with -40 C, just over 10.8, while code 7 at ss_cold with 105 C had 0.2 MHz to spare, so r4 moved to 14.0 kohm (10.75 and 9.41 MHz). The smaller Cg3 and larger C5 that hold the deviation over mismatch (see the note on the ladder's values) then lowered the cutoff by about 3%, and r4 moved to 13.66 kohm. The endcode benches over their ten samples read 10.68 MHz at code 0 at the fast extreme (sigma 0.34 MHz) and 9.35 MHz at code 7 at the slow extreme (sigma 0.15 MHz), ``signoff sim signoff/almgyr.toml endcode0 --corner ff_hot --at temp=-40 --samples 10`` and ``endcode7 --corner ss_cold --at temp=105 --samples 10``.
 
-The sweeps of the datasheet's trim table read code 0 at ff_hot with -40 C at 9.73 MHz (9.9% below 10.8) and code 7 at ss_cold with 105 C at 9.83 MHz (6.9% above 9.2). The price is a coarser step: 7.5 to 11.6% over the three corners and both extremes, against the specification's "about 8% a step". Every step stays under the window's own width of 16% in ln, so the search still finds a code inside the window at every corner and extreme. The mean step of the trim search in benches/ladder.py follows the law (0.092 in ln).
+The sweeps of the datasheet's trim table read code 0 at ff_hot with -40 C at 9.63 MHz (10.8% below 10.8) and code 7 at ss_cold with 105 C at 9.77 MHz (6.2% above 9.2). The price is a coarser step: 7.5 to 11.5% over the three corners and both extremes, against the specification's "about 8% a step". Every step stays under the window's own width of 16% in ln, so the search still finds a code inside the window at every corner and extreme. The mean step of the trim search in benches/ladder.py follows the law (0.092 in ln).
