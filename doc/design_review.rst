@@ -393,7 +393,7 @@ The review read the channel-routed core's extraction node by node, with the devi
    * - G6
      - The channel-routed core put 35 to 45 fF of wiring on each mirror and follower node, 70 to 90% of it on the Metal5 channel and the spine, so each transconductor lagged 8.7 and 7.6 degrees at tt against 4.5 and 3.2 on the schematic. The 3.0 ns zero that cancelled it cost stopband (27.7 dB over 50 samples at tt) and the deviation reached 1.43 dB at ff_hot.
      - serious
-     - The core was drawn again in four rows a stage with shared wells, the mirror diodes and copies as shared strips, the quad in common-centroid halves and short Metal3 channels, 11,325 um2 against 24,376. Inner nodes carry 4.5 to 25.6 fF, the lag is 7.19 and 6.40 degrees at tt, and the zeros are about 2.3 ns (see the notes on the gyrator core layout and on the schematic against the extracted core). The 12 fF aim is missed on eight nodes of the stage and the 8,000 um2 aim on the area, each with its reason in those notes.
+     - The core was drawn again in four rows a stage with shared wells, the mirror diodes and copies as shared strips, the quad in common-centroid halves and short Metal3 channels, 11,326 um2 against 24,376. Inner nodes carry 4.5 to 25.6 fF, the lag is 7.19 and 6.40 degrees at tt, and the zeros are about 2.3 ns (see the notes on the gyrator core layout and on the schematic against the extracted core). The 12 fF aim is missed on nine nodes of the stage and the 8,000 um2 aim on the area, each with its reason in those notes.
      - The wiring table of ``make layout``; inductor_phase_10mhz in ``signoff/gyrator.toml``; passband_deviation_mismatch and attenuation_20mhz_mismatch at the three corners and at ff_hot with -40 C.
    * - G7
      - Wells of different nets sit closer in a compact floorplan, and the kit's deck passed 0.4 um between two n-wells on different nets where NW.b1 asks 1.8 um.

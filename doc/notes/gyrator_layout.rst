@@ -37,7 +37,7 @@ A channel lies between each pair of rows. It holds one Metal3 track a net, runni
    * - Figure
      - Value
    * - Size
-     - 55.1 x 205.5 um (11,325 um2, ``make layout``)
+     - 55.1 x 205.5 um (11,326 um2, gyrator.area_um2 of ``signoff run signoff/gyrator.toml``)
    * - Devices
      - 113, drawn as 249 fingers
    * - Deep n-wells
@@ -45,7 +45,7 @@ A channel lies between each pair of rows. It holds one Metal3 track a net, runni
    * - Own n-wells
      - 8 of 3.44 x 6.72 um, 8 of 3.44 x 7.72 um, 4 of 4.32 x 7.72 um
 
-The core is 46% of the channel-routed one (24,376 um2) but over the 8,000 um2 aimed at. The channels take about a third of each stage's height, and the isolated wells with their rings set the width of the Wt and Wb rows.
+The core is 46% of the channel-routed one (24,376 um2) but over the 8,000 um2 aimed at. The channels take about 40% of each stage's height, and the isolated wells with their rings set the width of the Wt and Wb rows.
 
 Checks
 ------

@@ -6,7 +6,7 @@ The untrimmed cutoff spread with a sigma of 3.51% at tt over the ac bench's ten 
 Cause
 -----
 
-Each group of devices was given mismatch alone, over 100 samples of the vdta bench at tt, with a study copy of the kit's mismatch library in which a device's spread can be scaled while its random draw is still taken. Setting the kit's mm_ok to 0 instead skips the draw, shifts every later device's draw and turns such runs into noise. Share of the variance of gm1 and gm2:
+Each group of devices was given mismatch alone, over 100 samples of the vdta bench at tt, with a study copy of the kit's mismatch library in which a device's spread can be scaled while its random draw is still taken. Setting the kit's mm_ok to 0 instead skips the draw, shifts every later device's draw and turns such runs into noise. The study's decks, scripts and library copy are not committed. Share of the variance of gm1 and gm2:
 
 .. list-table::
    :header-rows: 1
