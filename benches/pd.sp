@@ -34,29 +34,32 @@ Rg g in 50
 X1 vdd vddd 0 in out bias_en bias_en_n hold hold_n t0 t1 t2 t0n t1n t2n almgyr
 XCadc out 0 cap_cmim w=36.46u l=36.46u
 
-.save i(Vdd) i(Vddd) v(vddd) v(t2) v(t0) v(bias_en)
+.save i(Vdd) i(Vddd) i(Vg) v(vddd) v(t2) v(t0) v(bias_en)
 .control
 tran 1n 1u 0 10n
 
-* average each supply over the last half
-let ivdd = -i(Vdd)
-let ivddd = -i(Vddd)
-meas tran i_vdd avg ivdd from=0.5u to=1u
-meas tran i_vddd avg ivddd from=0.5u to=1u
+* average over the last half
+set pd_from = 0.5u
+set pd_to = 1u
 meas tran v_t2 find v(t2) at=1u
 meas tran v_t0 find v(t0) at=1u
 meas tran v_logic find v(vddd) at=1u
 meas tran v_bias_en find v(bias_en) at=1u
+.endc
+.include $ROOT/benches/pd_current.inc
+.control
 
 * print only with the sequencer in power-down at code 4
 let powered_down = v_bias_en lt 0.1*v_logic and v_t2 gt 0.9*v_logic and v_t0 lt 0.1*v_logic
 if powered_down
-  let i_pd_vdd_ua = i_vdd*1e6
-  let i_pd_vddd_ua = i_vddd*1e6
-  let i_pd_ua = i_pd_vdd_ua + i_pd_vddd_ua
-  echo "i_pd_vdd_ua = $&i_pd_vdd_ua"
-  echo "i_pd_vddd_ua = $&i_pd_vddd_ua"
-  echo "i_pd_ua = $&i_pd_ua"
+  if pd_ok
+    echo "i_pd_vdd_ua = $&i_pd_vdd_ua"
+    echo "i_pd_vddd_ua = $&i_pd_vddd_ua"
+    echo "i_pd_in_ua = $&i_pd_in_ua"
+    echo "i_pd_ua = $&i_pd_ua"
+  else
+    echo "pd: a supply or generator current is missing from the record"
+  end
 else
   echo "pd: sequencer not powered down at code 4, bias_en $&v_bias_en V, t2 $&v_t2 V, t0 $&v_t0 V"
 end
