@@ -12,7 +12,7 @@ MAIN_BENCHES := ac tran thd noise wake pd stab startup
 -include mk/model.mk
 
 CROSSINGS := ss_high_cold,ff_low_hot,ss_bcs,ff_wcs,tt_cold,tt_hot
-CROSSING_BENCHES := vdta vdtabias startup stab outbuf lshift ac wake
+CROSSING_BENCHES := vdta vdtabias startup stab outbuf lshift pd ac wake
 
 .PHONY: all typical test unit layout layout-check signoff vdta-bench sweep mismatch crossings clean
 

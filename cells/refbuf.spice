@@ -42,11 +42,14 @@ XCc2 vret cy cap_cmim w=17.27u l=17.27u
 XRz2 cy y vss rppd w=1u l=26.97u b=0
 
 * divide the supply to vmid
-* Only the top of the divider opens in power-down, so vmid always starts from vss and settles with 70 ns.
-* vmid serves the ladder alone, because the input pair's gate capacitance would couple vret back into it.
+* Open both ends in power-down, because the clamps of the gyrator capacitor nodes reach vmid from
+* vret, which follows the pin while the hold switches are closed. vmid then floats on leakage
+* within about 0.6 V of the pin and settles from there with 70 ns. vmid serves the ladder alone,
+* because the input pair's gate capacitance would couple vret back into it.
 XMsw top en_n vdd vdd sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; 120 ohm, taken off XRtop
 XRtop top vmid vss rppd w=1u l=154.03u b=0 ; 39.88 kohm
-XRbot vmid vss vss rppd w=1u l=154.5u b=0 ; 40 kohm, 41 uA at 3.3 V
+XRbot vmid bot vss rppd w=1u l=153.95u b=0 ; 39.86 kohm, 41 uA at 3.3 V
+XMsw_bot bot en vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 140 ohm, taken off XRbot
 XCmid vmid vss cap_cmim w=48.25u l=48.25u ; 3.5 pF, 34 uVrms to 10 MHz
 
 * divide the supply again for the amplifier input
@@ -78,6 +81,7 @@ XCw_bn bn vss cparasitic c=1f
 XCw_sp1 sp1 vss cparasitic c=1f
 XCw_sn1 sn1 vss cparasitic c=1f
 XCw_top top vss cparasitic c=1f
+XCw_bot bot vss cparasitic c=1f
 XCw_vmid vmid vss cparasitic c=5f
 XCw_vamp vamp vss cparasitic c=3f
 XCw_top_amp top_amp vss cparasitic c=1f
