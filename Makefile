@@ -87,7 +87,7 @@ mismatch:
 	-$(SIGNOFF) sim $(CONFIG) ac --corner ff_hot --at temp=105 --samples 30 --out build/mismatch/ff_hot
 	$(PYTHON) scripts/mismatch.py build/mismatch/ff_hot/spec/ac
 
-# each block's shortest bench and the filter's ac and wake at the six crossings, outside CI
+# each block's shortest bench, the power-down bench and the filter's ac and wake at the six crossings, outside CI
 # Every run is kept in build/crossings; the target fails at the end if any bench failed to run or
 # missed a row.
 crossings: cosim

@@ -37,7 +37,7 @@ Pins
 Operation
 ---------
 
-When en is low the bias, the mid-rail dividers, the reference buffer and the follower are off, the seven hold switches tie every capacitor node of the ladder to vret, and ready is low. After en rises the sequencer synchronises it in two flops, enables the bias, and keeps the hold switches closed for 16 clock cycles while the bias, vmid and vret settle. It then opens them and raises ready 10 cycles later. At 25 MHz the hold switches open 0.70 us after en and ready rises at 1.10 us (wake bench at the three corners).
+When en is low the bias, the mid-rail dividers, the reference buffer and the follower are off, the seven hold switches tie every capacitor node of the ladder to vret, and ready is low. The vmid divider opens at both ends, so no current flows from the pin through vret and the ladder to vss, and vmid floats within about 0.6 V of the pin until en rises. After en rises the sequencer synchronises it in two flops, enables the bias, and keeps the hold switches closed for 16 clock cycles while the bias, vmid and vret settle. It then opens them and raises ready 10 cycles later. At 25 MHz the hold switches open 0.70 us after en and ready rises at 1.10 us (wake bench at the three corners).
 
 en is the sequencer's only reset. You must hold en low for at least two clock cycles once vddd is valid, so that the synchroniser, the hold counter and ready start from known states.
 
@@ -133,7 +133,7 @@ The gyrator core is drawn compact (55.1 x 205.5 um, 11326 um2, see the note on t
      - 0.77
      - 0.78
      - wake
-   * - power-down current, sequencer cells included (uA)
+   * - power-down current, sequencer cells and the current drawn through in included (uA)
      - at most 1
      - 0.020
      - 0.010

@@ -435,3 +435,21 @@ The review read the channel-routed core's extraction node by node, with the devi
      - minor
      - Left open: the trim never uses code 0 at the slow corners (it lands on code 6 there), and the five other crossings read the servo at 69.1 degrees or more and the termination loops at 60.2 or more (see the note on the crossings).
      - ``signoff sim signoff/crossings.toml stab`` at the six crossings.
+
+Power-down path
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - In power-down at ff_hot, 29.1 uA flowed from the pin through the clamps, vmid and XRbot, uncounted by the pd bench.
+     - serious
+     - The bench counts it, and both ends of vmid's divider open.
+     - pd at every corner and ff_low_hot.

@@ -1,39 +1,13 @@
 """Tests of the power-down current arithmetic in benches/pd_current.inc"""
 
-import os
-import re
-import shutil
-import subprocess
-
 import pytest
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-CASES = os.path.join(os.path.dirname(__file__), "cases")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def run_case(name, tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH"
-    with open(os.path.join(CASES, name)) as source:
-        deck = source.read().replace("$ROOT", ROOT)
-    path = tmp_path / name
-    path.write_text(deck)
-    print(f"test_pd_current: running {name}")
-    result = subprocess.run(
-        [ngspice, "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    print(f"test_pd_current: {name} gave {figures}")
-    return figures
+from spice_cases import run_case
 
 
 # known answer, the generator's current included
 def test_known_currents(tmp_path):
-    figures = run_case("pd_known.sp", tmp_path)
+    figures = run_case("pd_known.sp", tmp_path, "test_pd_current")
     assert figures["pd_ok"] == 1
     assert figures["i_pd_vdd_ua"] == pytest.approx(1.0, rel=1e-3)
     assert figures["i_pd_vddd_ua"] == pytest.approx(0.1, rel=1e-3)
@@ -43,7 +17,7 @@ def test_known_currents(tmp_path):
 
 # a current that leaves at in is counted once, at vdd
 def test_current_leaving_at_in_counts_once(tmp_path):
-    figures = run_case("pd_leaving.sp", tmp_path)
+    figures = run_case("pd_leaving.sp", tmp_path, "test_pd_current")
     assert figures["pd_ok"] == 1
     assert figures["i_pd_vdd_ua"] == pytest.approx(1.0, rel=1e-3)
     assert figures["i_pd_in_ua"] == pytest.approx(-1.0, rel=1e-3)
@@ -52,12 +26,12 @@ def test_current_leaving_at_in_counts_once(tmp_path):
 
 # missing or garbled input
 def test_missing_generator_current_fails(tmp_path):
-    figures = run_case("pd_missing.sp", tmp_path)
+    figures = run_case("pd_missing.sp", tmp_path, "test_pd_current")
     assert figures["pd_ok"] == 0
     assert "i_pd_ua" not in figures
 
 
 def test_window_past_the_record_fails(tmp_path):
-    figures = run_case("pd_short.sp", tmp_path)
+    figures = run_case("pd_short.sp", tmp_path, "test_pd_current")
     assert figures["pd_ok"] == 0
     assert "i_pd_ua" not in figures

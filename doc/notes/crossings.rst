@@ -244,3 +244,8 @@ Compact core
      - 0.79
 
 The block benches read, over the six crossings: 2.77 to 3.91 degrees of excess phase a vdta stage (schematic vdta), 22 to 27 Mohm at its outputs and at least 0.35 V of Vds margin; the bias starts within 0.29 to 0.56 us; the output follower draws 72 to 112 uA with 63 to 85 MHz of bandwidth; and the level shifter switches within 2.6 ns. The first run of the stab bench stopped at every crossing on a missing cell (see the note on the cells of the stab bench at the crossings). Run again with the whole cell list, it read the replica servo at 48.1 to 60.0 degrees (ff_low_hot lowest), the finding that grew XCcomp (see the note on the crossover of the replica servo), the termination loops at 78.7 degrees or more at n1 and 80.9 or more at n6, and the reference buffer at 81.4 degrees or more. Run again on the final cells with the larger XCcomp (``signoff sim signoff/crossings.toml stab`` at the six crossings), the servo reads 69.1 to 74.1 degrees and the termination loops 60.2 degrees or more at five crossings. At ss_high_cold the bench stops before its loops: on code 0 the ladder nodes still ring by 2.3 mV over the last 200 ns of the 1.5 us power-up (c2), where the bench allows 2 mV. The ring decays at the rate of the ladder's highest-Q pole at the lowest cutoff of all (about 5.6 MHz on code 0 at ss_high_cold), and the slower servo of the larger XCcomp leaves a larger step at the hold's release. Code 0 is never the trimmed code there (the trim lands on code 6), no row of CI runs this bench at the crossings, and it is left open.
+
+Power-down
+----------
+
+``make crossings`` runs the pd bench at the six crossings as well. On the cells of commit 0f24013, which open both ends of the vmid divider in power-down, ``signoff sim signoff/crossings.toml pd`` read 0.013 to 0.719 uA with the current drawn through in counted, the most at ff_low_hot, where signoff/crossings.toml keeps the row powerdown_current_crossings (see the note on the power-down current through the input pin).
