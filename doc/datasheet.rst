@@ -201,9 +201,9 @@ Active power rises with the input level, because the termination current flows t
 
 These figures, and the thd bench's, leave out the sequencer's clock power on vddd, about 42 uW at the fast corner with the flow's default activity (logic_power_uw of the flow).
 
-Over ten fixed-seed mismatch samples at each corner, in the same run, and at ff_hot with -40 C, every sample comes to rest and the trimmed cutoff lies within 9.29 to 10.30 MHz, the deviation under 0.85 dB (ss_cold, sample 6) and the attenuation at 20 MHz above 33.3 dB (ff_hot with -40 C); THD over eight samples at tt stays under -51.98 dBc. At the temperature extremes without mismatch the trim lands on code 0 at ff_hot with -40 C (9.63 MHz, 0.19 dB, 37.56 dB) and on code 7 at ss_cold with 105 C (9.77 MHz, 0.37 dB, 38.88 dB). Over the ten samples of the endcode benches, the mean plus three sigma of code 0 at ff_hot with -40 C reads 10.68 MHz and the mean less three sigma of code 7 at ss_cold with 105 C 9.35 MHz, so the trim reaches the window at both ends with three sigma of mismatch. Clamps of the gyrator capacitor nodes to vmid keep the ladder out of a large-signal oscillation that a large disturbance could otherwise start at the fast corner's low codes (see the note on the oscillation at the fast and cold extreme). A 7 kohm and 400 fF damper holds the loop of vdta_l at n6 (see the note on the termination loops), and the ladder's capacitors are retuned for the compact core and for its deviation over mismatch (see the note on the ladder's values).
+Over ten fixed-seed mismatch samples at each corner and at ff_hot with -40 C (``signoff run signoff/almgyr.toml`` in CI on commit 0b6b99f), every sample comes to rest and the trimmed cutoff lies within 9.34 to 10.25 MHz, the deviation at most 0.71 dB (ff_hot, sample 5) and the attenuation at 20 MHz at least 33.88 dB (ss_cold, sample 1). THD over eight samples at tt is -52.71 dBc or lower. At the temperature extremes without mismatch the trim lands on code 0 at ff_hot with -40 C (9.63 MHz, 0.19 dB, 37.56 dB) and on code 7 at ss_cold with 105 C (9.77 MHz, 0.37 dB, 38.88 dB). Over the ten samples of the endcode benches, the mean plus three sigma of code 0 at ff_hot with -40 C reads 10.72 MHz and the mean less three sigma of code 7 at ss_cold with 105 C 9.30 MHz, so the trim reaches the window at both ends with three sigma of mismatch. Clamps of the gyrator capacitor nodes to vmid keep the ladder out of a large-signal oscillation that a large disturbance could otherwise start at the fast corner's low codes (see the note on the oscillation at the fast and cold extreme). A 7 kohm and 400 fF damper holds the loop of vdta_l at n6 (see the note on the termination loops), and the ladder's capacitors are retuned for the compact core and for its deviation over mismatch (see the note on the ladder's values).
 
-Before trim the cutoff at code 4 spreads by 2.25% (sigma over mean, the same ten samples at tt), against the project's aim of 2%. This figure is out of reach after three recorded attempts on the channel-routed core, and the compact core's sizing against mismatch brought it from 3.5% to here (see the note on the mismatch sizing of the vdta). The trimmed rows hold over every sample.
+Before trim the cutoff at code 4 spreads by 2.43% (sigma over mean, the same ten samples at tt), against the project's aim of 2%. This figure is out of reach after three recorded attempts on the channel-routed core, and the compact core's sizing against mismatch brought it from 3.5% to here (see the note on the mismatch sizing of the vdta). The trimmed rows hold over every sample.
 
 The output noise reads 275.3 uVrms at tt on the extracted core, under the 300 uVrms of the specification's stretch row, which gates nothing. Flicker and thermal noise of the vdta nmos mirrors and the bias make most of it, and the longer mirrors of the compact core lowered it from 315.9 uVrms.
 

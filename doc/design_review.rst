@@ -403,7 +403,7 @@ The review read the channel-routed core's extraction node by node, with the devi
    * - H1
      - With the replica and loop shares cut, 3.2 to 3.9% of untrimmed sigma would remain at tt, about 1.65 times that at code 0 with fast passives at -40 C, so a 10% end-code margin is only 1.5 to 1.8 sigma and a 3sigma row on code 0 reads about 11.4 MHz.
      - serious
-     - It read 11.61 MHz on the compact core as first drawn (sigma 5.6% at code 0 there, 3.51% untrimmed at tt). The vdta's mirrors, the biasmir and the follower sinks were sized against mismatch (see the note on the mismatch sizing of the vdta): 2.12% untrimmed at tt (2.25% on the final cells, against the project row's 2%), 3.4% at code 0 at the fast extreme. The trim's span was widened and r4 placed on the compact core (see the note on the trim law): 10.68 MHz for code 0 and 9.35 MHz for code 7 at their three-sigma ends.
+     - It read 11.61 MHz on the compact core as first drawn (sigma 5.6% at code 0 there, 3.51% untrimmed at tt). The vdta's mirrors, the biasmir and the follower sinks were sized against mismatch (see the note on the mismatch sizing of the vdta): 2.12% untrimmed at tt (2.43% in CI's sign-off run of commit 0b6b99f, against the project row's 2%), 3.4% at code 0 at the fast extreme. The trim's span was widened and r4 placed on the compact core (see the note on the trim law): 10.72 MHz for code 0 and 9.30 MHz for code 7 at their three-sigma ends in that run.
      - f3db_untrimmed_sigma; f3db_code0_mismatch_fast_passives_cold and f3db_code7_mismatch_slow_passives_hot (3sigma over ten samples); ``make mismatch`` at tt and ff_hot.
    * - K1
      - Found on the way: with the core's lag cut, the 3.0 ns zeros over-compensated every gyrator (3.4 degrees at tt, 5.4 at ss_cold), and the biasmir diode at 2 um then lowered every zero device's resistance by 1.4 times.
@@ -428,7 +428,7 @@ The review read the channel-routed core's extraction node by node, with the devi
    * - K5
      - Found on the way: over 30 samples of ``make mismatch`` one sample at tt (1.06 dB) and one at ff_hot (1.01 dB) sag just over 1 dB in the middle of the passband, each with its passband gain 1.2 to 1.3 dB under the mean, which points to a gm mismatch between the two terminations, each set by its own biasmir.
      - serious
-     - Not mended here. The row's ten samples hold at every corner (0.85 dB or less at ss_cold on the final cells). Closer terminations (one biasmir for both, or larger mirrors in vdta_z) are the fix to try.
+     - Not mended here. The row's ten samples hold at every corner (0.71 dB or less in CI's sign-off run of commit 0b6b99f). Closer terminations (one biasmir for both, or larger mirrors in vdta_z) are the fix to try.
      - ``make mismatch`` (see the note on the mismatch record).
    * - K6
      - Found on the way: with the servo capacitor grown, the stab bench at ss_high_cold stops on code 0, where the ladder still rings by 2.3 mV over the last 200 ns of its 1.5 us power-up against the 2 mV allowed. The ring decays as the ladder's highest-Q pole does at its lowest cutoff (about 5.6 MHz).

@@ -95,4 +95,4 @@ Compact core
      - 0.50, 0.04
      - 0.44, 0.61 (sample 18)
 
-The untrimmed cutoff spreads with a sigma of 2.53% at tt and 1.84% at ff_hot over the 30 samples (2.12% at tt over the ac bench's ten samples with r4 at 13.85 kohm, 2.25% on the final cells in the whole sign-off run), against 3.31% on the channel-routed core. One sample in 30 at each corner reads a deviation just over 1 dB (1.06 dB at tt, sample 26, and 1.01 dB at ff_hot, sample 18). Both sag by about 1 dB in the middle of the passband with a passband gain 1.2 to 1.3 dB under the mean, the mark of a mismatch between the two terminations, whose gm each biasmir sets on its own. The row's ten samples, which CI runs, lie under 0.65 dB at tt and ff_hot on these cells. ``make mismatch`` was not run again on the final ladder for lack of time, so the 30-sample figures of the committed cells are not known. On the final cells the ac bench's ten samples at ss_cold read a deviation of 0.85 dB or less and an attenuation of 33.85 dB or more (``signoff sim signoff/almgyr.toml ac --corner ss_cold --at temp=-40 --samples 10``).
+The untrimmed cutoff spreads with a sigma of 2.53% at tt and 1.84% at ff_hot over the 30 samples (2.12% at tt over the ac bench's ten samples with r4 at 13.85 kohm, 2.25% on the cells of commit 14cc1f4 in the whole sign-off run), against 3.31% on the channel-routed core. One sample in 30 at each corner reads a deviation just over 1 dB (1.06 dB at tt, sample 26, and 1.01 dB at ff_hot, sample 18). Both sag by about 1 dB in the middle of the passband with a passband gain 1.2 to 1.3 dB under the mean, the mark of a mismatch between the two terminations, whose gm each biasmir sets on its own. The row's ten samples, which CI runs, lie under 0.65 dB at tt and ff_hot on these cells. ``make mismatch`` was not run again on the final ladder for lack of time, so the 30-sample figures of the committed cells are not known. On the cells of commit 14cc1f4 the ac bench's ten samples at ss_cold read a deviation of 0.85 dB or less and an attenuation of 33.85 dB or more (``signoff sim signoff/almgyr.toml ac --corner ss_cold --at temp=-40 --samples 10``).

@@ -35,3 +35,5 @@ On the fixed cells of commit 0f24013 (``signoff sim`` of each bench, extracted c
      - 0.780 and 0.781 us
 
 ac (with both temperature extremes), tran, thd, stab, startup and model at the three corners, and noise at tt, read the same figures as before the fix. signoff/crossings.toml keeps a power-down row at ff_low_hot.
+
+The switch takes its own mismatch draw, and ngspice draws in device order, so every device after it draws anew and the fixed-seed samples of every mismatch row changed. In CI's whole sign-off run of commit 0b6b99f every row still holds, with the untrimmed cutoff's sigma at 2.43% over the ten samples at tt (2.25% before), the end codes at 10.72 and 9.30 MHz (10.68 and 9.35 before) and the worst deviation over the samples at 0.71 dB.

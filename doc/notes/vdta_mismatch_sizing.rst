@@ -65,4 +65,4 @@ Fix
 
 The narrower PMOS mirror and the halved triode cascodes pay for most of the longer mirrors' pole, and the bias devices carry no signal. The copy ratios are kept (five copy fingers on four diode fingers, the sinks at half the diode). With 8 fF of wiring on each inner node the lag of gm1 and gm2 rose by 0.34, 0.26 and 0.44 degree at tt, ss_cold and ff_hot, and the vdta's gm spread fell to 2.43% and 3.13% over 30 samples (2.72 and 2.88% over 100). The biasmir diode at 2 um also lowers the resistance of every zero device, whose gate it drives, by about 1.4 times, so the zero devices were narrowed to 0.61 of their width (see the note on the lag of the drawn core).
 
-On the filter the untrimmed cutoff's sigma fell to 2.12% at tt over ten samples (``signoff sim signoff/almgyr.toml ac --corner tt --samples 10``, r4 at 13.85 kohm), 2.25% on the final cells in the whole sign-off run, and the cutoff at code 0 at ff_hot with -40 C to 3.4% (0.33 MHz, endcode0 bench), with the deviation over the ten samples at tt 0.63 dB or less. The bias cell was studied the same way at code 0 at ff_hot with -40 C: with every vdta and biasmir matched the sigma there was 2.82%, and the bias cell's loop core, replica and remaining devices together gave about 2.4%, so a larger loop core (twice its length and width) cut the sigma only from 5.58 to 5.44%, moved the trim centre by 4.1% and left the fast corner's power-up unsettled. It was not kept.
+On the filter the untrimmed cutoff's sigma fell to 2.12% at tt over ten samples (``signoff sim signoff/almgyr.toml ac --corner tt --samples 10``, r4 at 13.85 kohm), 2.25% on the cells of commit 14cc1f4 in the whole sign-off run, and the cutoff at code 0 at ff_hot with -40 C to 3.4% (0.33 MHz, endcode0 bench), with the deviation over the ten samples at tt 0.63 dB or less. The bias cell was studied the same way at code 0 at ff_hot with -40 C: with every vdta and biasmir matched the sigma there was 2.82%, and the bias cell's loop core, replica and remaining devices together gave about 2.4%, so a larger loop core (twice its length and width) cut the sigma only from 5.58 to 5.44%, moved the trim centre by 4.1% and left the fast corner's power-up unsettled. It was not kept.

@@ -39,9 +39,9 @@ The gyrator core is drawn compact (layout/gyrator.tcl, 55.1 x 205.5 um, 11326 um
 | model against transistors, -3 dB frequency (%) | at most 3 | 1.35 | 2.52 | 0.16 | model |
 | inductor phase error of the core at 10 MHz (deg) | at most 4, project row | 1.41 | 0.23 | 3.38 | gyrator (signoff/gyrator.toml) |
 
-At the three nominal corners and at both temperature extremes every binding row holds on the extracted core, and the trim lands between 9.94 and 10.04 MHz. The trim law spans 0.770 in ln of R with steps of 7.5 to 11.5% (doc/notes/trim_law.rst), coarser than the specification's "about 8%" because the compact core's cutoff spreads by 0.63 in ln over the corners and extremes at code 4; code 0 at ff_hot with -40 C reads 9.63 MHz and code 7 at ss_cold with 105 C 9.77 MHz in the sweeps, and the project rows on the end codes hold three sigma of mismatch there: 10.68 MHz for the mean plus three sigma of code 0 at the fast extreme and 9.35 MHz for the mean less three sigma of code 7 at the slow one (endcode0 and endcode7 benches, ten samples). At the extremes after trim the cutoff is 9.63 and 9.77 MHz, the deviation 0.19 and 0.37 dB and the attenuation at 20 MHz 37.6 and 38.9 dB. Clamps of the gyrator capacitor nodes to vmid keep the ladder out of a large-signal oscillation (doc/notes/fast_cold_oscillation.rst), a 7 kohm and 400 fF damper holds the loop of vdta_l at n6 (doc/notes/termination_loops.rst), and the ladder's capacitors are retuned for the compact core and for its deviation over mismatch (doc/notes/ladder_values.rst). Over ten fixed-seed mismatch samples at each corner, and at ff_hot with -40 C, the trimmed cutoff stays within 9.29 to 10.30 MHz, the deviation under 0.85 dB (ss_cold, sample 6) and the attenuation at 20 MHz above 33.3 dB (ff_hot with -40 C); every sample comes to rest. The untrimmed cutoff (code 4) spreads by 2.25% (sigma over mean, ten samples at tt) against the project's 2%, out of reach after three recorded attempts, and by 2.53% over the 30 samples of `make mismatch` on the cells before the last ladder change (doc/notes/mismatch_record.rst), where one sample in 30 at tt and at ff_hot reads a deviation just over 1 dB. The output noise, a stretch row that gates nothing, reads 275.3 uVrms against 300. The model's block runs take the lags and port wiring of the extracted core, and each vdta's other parameters from its schematic; that item stands in `signoff/pending`. The sequencer's testbench counts no failure, and its routed layout has no violation and no negative slack at the slow and fast corners with a 5% derate. No release is cut: the 'tool:' rows of the core's LVS and of its planted layout fault stand in `signoff/pending`.
+At the three nominal corners and at both temperature extremes every binding row holds on the extracted core, and the trim lands between 9.94 and 10.04 MHz. The trim law spans 0.770 in ln of R with steps of 7.5 to 11.5% (doc/notes/trim_law.rst), coarser than the specification's "about 8%" because the compact core's cutoff spreads by 0.63 in ln over the corners and extremes at code 4; code 0 at ff_hot with -40 C reads 9.63 MHz and code 7 at ss_cold with 105 C 9.77 MHz in the sweeps, and the project rows on the end codes hold three sigma of mismatch there: 10.72 MHz for the mean plus three sigma of code 0 at the fast extreme and 9.30 MHz for the mean less three sigma of code 7 at the slow one (endcode0 and endcode7 benches, ten samples). At the extremes after trim the cutoff is 9.63 and 9.77 MHz, the deviation 0.19 and 0.37 dB and the attenuation at 20 MHz 37.6 and 38.9 dB. Clamps of the gyrator capacitor nodes to vmid keep the ladder out of a large-signal oscillation (doc/notes/fast_cold_oscillation.rst), a 7 kohm and 400 fF damper holds the loop of vdta_l at n6 (doc/notes/termination_loops.rst), and the ladder's capacitors are retuned for the compact core and for its deviation over mismatch (doc/notes/ladder_values.rst). Over ten fixed-seed mismatch samples at each corner, and at ff_hot with -40 C, the trimmed cutoff stays within 9.34 to 10.25 MHz, the deviation at most 0.71 dB (ff_hot, sample 5) and the attenuation at 20 MHz at least 33.88 dB (ss_cold, sample 1); every sample comes to rest. The untrimmed cutoff (code 4) spreads by 2.43% (sigma over mean, ten samples at tt) against the project's 2%, out of reach after three recorded attempts, and by 2.53% over the 30 samples of `make mismatch` on the cells before the last ladder change (doc/notes/mismatch_record.rst), where one sample in 30 at tt and at ff_hot reads a deviation just over 1 dB. The output noise, a stretch row that gates nothing, reads 275.3 uVrms against 300. The model's block runs take the lags and port wiring of the extracted core, and each vdta's other parameters from its schematic; that item stands in `signoff/pending`. The sequencer's testbench counts no failure, and its routed layout has no violation and no negative slack at the slow and fast corners with a 5% derate. No release is cut: the 'tool:' rows of the core's LVS and of its planted layout fault stand in `signoff/pending`.
 
-Each figure above comes from the whole `signoff run signoff/almgyr.toml` on the cells and layout of commit 14cc1f4 (the core's row from `signoff run signoff/gyrator.toml`, the sweeps and end codes from `signoff sim` of their benches). Commit 0f24013 opens the bottom of the vmid divider in power-down (doc/notes/powerdown_pin_current.rst), and on its cells `signoff sim` of ac, tran, thd, wake, pd, stab, startup and model at the three corners, and of noise at tt, read every figure of the table again, the power-down row now with the current drawn through in; the mismatch samples and end codes were not rerun there. At the six crossings of `signoff/crossings.toml` every kick recovers and n6 rests near vmid; doc/notes/crossings.rst gives the figures of `make crossings`, which ran on the cells before the last ladder change.
+Each figure above comes from the whole `signoff run signoff/almgyr.toml` in `.ci/run` on a clean clone of commit 0b6b99f (the core's row from `signoff run signoff/gyrator.toml` in the same run). The sweeps come from `signoff sim` of their bench on the cells of commit 14cc1f4, which differ from these only in the power-down switch at the bottom of the vmid divider (doc/notes/powerdown_pin_current.rst). That switch is a device with its own mismatch draw, so every later device draws anew and the ten samples of each mismatch row differ from those of earlier runs. At the six crossings of `signoff/crossings.toml` every kick recovers and n6 rests near vmid; doc/notes/crossings.rst gives the figures of `make crossings`, which ran on the cells before the last ladder change.
 
 ## Using the project
 
