@@ -41,6 +41,8 @@ When en is low the bias, the mid-rail dividers, the reference buffer and the fol
 
 en is the sequencer's only reset. You must hold en low for at least two clock cycles once vddd is valid, so that the synchroniser, the hold counter and ready start from known states.
 
+Stop clk while en is low, once those two cycles have passed. The power-down current row holds only with the clock stopped, and a running clock fails it.
+
 Supply order
 ------------
 
@@ -49,13 +51,14 @@ Bring vddd up before vdd or together with it, and keep en low until vddd is vali
 Trim procedure
 --------------
 
-The cutoff before trim spreads with the rppd and cap_cmim tolerances and the devices, so each part is trimmed once at test:
+The cutoff before trim spreads with the rppd and cap_cmim tolerances and the devices. The code holds the window only near the temperature and supply at which it was chosen. At a fixed code the cutoff moves by 12 to 14% from -40 to 105 C (trim table), so choose the code again whenever the die temperature moves. A code kept from one test temperature fails the window at the ends of the range. Choose the code as follows:
 
 1. Power the part, hold en low for two clock cycles, set trim to 4 and raise en.
 2. Wait for ready, apply a small sine (for example 20 mVpp at the pin) and measure the gain at 100 kHz and around 10 MHz.
 3. Step the code up when the -3 dB frequency lies below 9.8 MHz and down when it lies above, and keep the code whose -3 dB frequency lies closest to 9.8 MHz. The aim lies below the centre of the window because a cutoff above 10 MHz costs about 0.5 dB of attenuation at 20 MHz a percent.
 4. Reject the part when the -3 dB frequency at the kept code lies outside 9.2 to 10.8 MHz.
-5. Store the code and drive it on trim[2:0] before every wake-up. The code is registered on every clock edge and sets the bias resistor when the bias starts.
+
+The code on trim[2:0] is registered on every clock edge and sets the bias resistor when the bias starts.
 
 The trim resistor holds each code step near a constant ratio, with R from 1.54 times R4 at code 0 to 0.715 times R4 at code 7 (see the note on the trim law). One step moves the cutoff by 7.5 to 11.5% in the sweeps of the trim table, and the codes span about 0.66 in ln.
 
@@ -178,28 +181,9 @@ The gyrator core is drawn compact (55.1 x 205.5 um, 11326 um2, see the note on t
 
 The passband gain from the generator voltage is 0.25 (-12.1 dB at tt, extracted core), so the full-scale output is 100 mVpp for 200 mVpp at the matched pin. The wake-up time is the later of the hold release and the output's last exit from a band of 1% of that full scale around its final level, with the input at mid-rail. The wake bench derives the band from the gain that the ac run measures at the corner's trimmed code (0.95 to 1.03 mV). A hold that never opens reads as the end of the record.
 
-Active power rises with the input level, because the termination current flows through refbuf. The power bench (``signoff sim signoff/almgyr.toml power --corner tt``) read, at 1 MHz and tt, on the schematic before the core was drawn (it was not rerun on the extracted core, whose thd bench reads 6.24 mW at 200 mVpp with the trim on code 4):
+Active power rises with the input level, because the termination current flows through refbuf. The thd bench reads 6.24 mW at tt with 200 mVpp at the pin and the trim on code 4.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Level at the pin (mVpp)
-     - Active power (mW)
-     - THD (dBc)
-   * - 0
-     - 3.84
-     - none
-   * - 100
-     - 4.66
-     - -60.1
-   * - 200
-     - 5.70
-     - -54.8
-   * - 400
-     - 7.81
-     - -49.1
-
-These figures, and the thd bench's, leave out the sequencer's clock power on vddd, about 42 uW at the fast corner with the flow's default activity (logic_power_uw of the flow).
+This figure leaves out the sequencer's clock power on vddd, about 42 uW at the fast corner with the flow's default activity (logic_power_uw of the flow).
 
 Over ten fixed-seed mismatch samples at each corner and at ff_hot with -40 C (``signoff run signoff/almgyr.toml`` in CI on commit 0b6b99f), every sample comes to rest and the trimmed cutoff lies within 9.34 to 10.25 MHz, the deviation at most 0.71 dB (ff_hot, sample 5) and the attenuation at 20 MHz at least 33.88 dB (ss_cold, sample 1). THD over eight samples at tt is -52.71 dBc or lower. At the temperature extremes without mismatch the trim lands on code 0 at ff_hot with -40 C (9.63 MHz, 0.19 dB, 37.56 dB) and on code 7 at ss_cold with 105 C (9.77 MHz, 0.37 dB, 38.88 dB). Over the ten samples of the endcode benches, the mean plus three sigma of code 0 at ff_hot with -40 C reads 10.72 MHz and the mean less three sigma of code 7 at ss_cold with 105 C 9.30 MHz, so the trim reaches the window at both ends with three sigma of mismatch. Clamps of the gyrator capacitor nodes to vmid keep the ladder out of a large-signal oscillation that a large disturbance could otherwise start at the fast corner's low codes (see the note on the oscillation at the fast and cold extreme). A 7 kohm and 400 fF damper holds the loop of vdta_l at n6 (see the note on the termination loops), and the ladder's capacitors are retuned for the compact core and for its deviation over mismatch (see the note on the ladder's values).
 

@@ -109,8 +109,8 @@ Review of the first cut
    * - C4
      - The unused x output of each gyrator vdta drew about 93 uA in all.
      - minor
-     - Each gyrator vdta is vdta_single, with one output and separate stage-2 inputs, so vdta b takes the inverted output by swapping them, and the terminations use vdta_z with no x output. The datasheet states active power with its input level and gives power against input level.
-     - thd (p_mw at tt); the datasheet's table of power against input level.
+     - Each gyrator vdta is vdta_single, with one output and separate stage-2 inputs, so vdta b takes the inverted output by swapping them, and the terminations use vdta_z with no x output. The datasheet states active power with its input level.
+     - thd (p_mw at tt).
    * - C5
      - Offsets add along the ladder and n6 rests 110 to 132 mV below vmid, so the hold precharges the ladder away from its running level.
      - minor
@@ -180,8 +180,8 @@ Review of the clean-up
    * - E1
      - Supply current follows the termination current through refbuf (4.0 mA peak at 400 mVpp), so active power depends on the input level, and the thd bench's power leaves out the sequencer's clock power.
      - minor
-     - The datasheet gives active power against input level and states the sequencer's clock power from the flow's power report (about 42 uW at the fast corner, default activity) as left out of the thd bench.
-     - power bench (``signoff sim signoff/almgyr.toml power --corner tt``); flow (logic_power_uw).
+     - The datasheet gives active power with its input level and states the sequencer's clock power from the flow's power report (about 42 uW at the fast corner, default activity) as left out of the thd bench. A table of power against input level comes back to the datasheet only from a run of the power bench on the committed cells.
+     - thd (p_mw at tt); flow (logic_power_uw).
    * - E2
      - The bias cascode XMcas2 had 77 mV of Vds margin at ss_cold, code 7, and the vdta output resistance there was 320 kohm.
      - minor
